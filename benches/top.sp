@@ -1,0 +1,113 @@
+Errand-Stim whole circuit: power-up, calibration, release and a 20 mV input step
+
+* Include
+.include $ROOT/cells/errand_stim.spice
+
+* Parameters
+* The ramps reach {vdd} at tramp. The supply passes 3.0 V at t3v on its source's own ramp,
+* because at slow_cold the pin settles just below 3.0 V behind the source resistance.
+.param tramp=20u
+.param t3v={tramp*3.0/vdd}
+.param tstep=100u
+.param tstop=110u
+.param step=20m
+
+* Supplies
+vvdda vdda_source 0 pwl(0 0 {tramp} {vdd})
+rvdda vdda_source vdda 0.5
+vvlogic vlogic_source 0 pwl(0 0 {tramp} {vlogic})
+rvlogic vlogic_source vlogic 1
+vvmid vmid_source 0 pwl(0 0 {tramp} {vdd/2})
+rvmid vmid_source vmid 10
+
+* Bias, clock, input
+ibias 0 ibias_source pwl(0 0 {tramp} 10u)
+ribias_shunt ibias_source 0 100meg
+vibias_sense ibias_source ibias 0
+vclock clock_source 0 pulse(0 {vlogic} {tramp+0.5u} 5n 5n 495n 1u)
+rclock clock_source clk 50
+vinp inp_source 0 pwl(0 0 {tramp} {vdd/2} {tstep} {vdd/2} {tstep+5n} {vdd/2+step})
+rinp inp_source inp 1k
+
+* DUT
+xdut vdda 0 vlogic vmid ibias clk inp out done errand_stim
+
+* Electrode: access resistance, double layer, lead capacitance
+velectrode_sense out electrode 0
+raccess electrode interface 1k
+rcharge interface vmid 10k
+cdouble interface vmid 100n
+clead out vmid 100p
+
+* Constants for the measures: the control block cannot read parameters
+vconst_t3v const_t3v 0 {t3v}
+vconst_half_logic const_half_logic 0 {vlogic/2}
+vconst_half_supply const_half_supply 0 {vdd/2}
+vconst_step const_step 0 {step}
+
+* Save
+.save v(const_step) v(const_t3v) v(const_half_logic) v(const_half_supply) v(vdda) v(vmid) v(out) v(inp) v(done) v(xdut.vm) i(vvdda) i(velectrode_sense)
++ v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
++ v(xdut.rel) v(xdut.cclk) v(xdut.ready)
+
+* Control
+.control
+set num_threads=1
+tran 5n 110u 0 100n
+
+* release
+meas tran t3v find v(const_t3v) at=1e-6
+meas tran vh find v(const_half_supply) at=1e-6
+meas tran step find v(const_step) at=1e-6
+meas tran t_done when v(done)=v(const_half_logic) rise=1
+if t_done < 1e-6
+  echo error: DONE never rose
+  quit 1
+end
+let cal_time = (t_done - t3v) * 1e6
+echo cal_time_us = $&cal_time
+
+* code at release
+meas tran b5 find v(xdut.trim5) at=$&t_done
+meas tran b4 find v(xdut.trim4) at=$&t_done
+meas tran b3 find v(xdut.trim3) at=$&t_done
+meas tran b2 find v(xdut.trim2) at=$&t_done
+meas tran b1 find v(xdut.trim1) at=$&t_done
+meas tran b0 find v(xdut.trim0) at=$&t_done
+let code = 32*(b5 gt vh) + 16*(b4 gt vh) + 8*(b3 gt vh) + 4*(b2 gt vh) + 2*(b1 gt vh) + (b0 gt vh)
+echo code = $&code
+
+* release kick: peak of OUT - VMID and charge into the electrode over 20 us
+let t_kick = t_done + 20e-6
+if t_kick > 100e-6
+  echo error: release too late for the kick window
+  quit 1
+end
+let out_rel = v(out) - v(vmid)
+meas tran kick_max max out_rel from=$&t_done to=$&t_kick
+meas tran kick_min min out_rel from=$&t_done to=$&t_kick
+let release_peak = 1000 * max(abs(kick_max), abs(kick_min))
+echo release_peak_mv = $&release_peak
+meas tran charge integ i(velectrode_sense) from=$&t_done to=$&t_kick
+let release_charge = abs(charge) * 1e9
+echo release_charge_nc = $&release_charge
+
+* offset, quiescent current, gain
+meas tran offset avg out_rel from=90u to=99.5u
+let offset_mv = 1000 * offset
+echo offset_mv = $&offset_mv
+meas tran supply avg i(vvdda) from=90u to=99.5u
+let iq = -1000 * supply
+echo iq_ma = $&iq
+meas tran stepped avg out_rel from=105u to=110u
+let gain = (stepped - offset) / step
+echo gain_vv = $&gain
+
+* VM during the search
+let vm_rel = v(xdut.vm) - v(vmid)
+meas tran vm_high max vm_rel from=$&t3v to=$&t_done
+meas tran vm_low min vm_rel from=$&t3v to=$&t_done
+let vm_excursion = 1000 * max(abs(vm_high), abs(vm_low))
+echo vm_excursion_mv = $&vm_excursion
+.endc
+.end

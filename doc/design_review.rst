@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed twice by reading it against the specification. Nothing was simulated in
+either round; the failing cases below are calculations from the plan's figures and the kit's model
+parameters. Each fix went into the plan before the circuits were designed, and each case has a
+test or run that covers it. The results of those runs are kept in the review table (doc/review.md).
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Open loop, VM's pole is near 5 kHz, so a 4 us bit decides on VM's history: after the reset
+       wait VM sits at a rail, and an untrimmed -3.1 mV ends at code 56 instead of 40.
+     - serious
+     - VM is clamped to VMID while a bit is set, integrates for three cycles and is compared on
+       the fifth, so the comparator's offset is divided by the integration gain.
+     - top (offset_mv, code), model (code_error)
+   * - R2
+     - Steering within one pair counts only on the read side, so the DAC is not neutral at
+       mid-code and half the mismatch set pins at an end code; the step was 0.55 to 1.6 mV.
+     - serious
+     - Complementary sink and source arrays on the two read diodes with codes c and 63 - c, units
+       of a few tens of nA from a copy of the preamp tail, 0.375 mV a code.
+     - untrimmed (trim_step_mv, zero_code)
+   * - R3
+     - A 1 ms ramp at slow_cold calibrates at 2.4 V with starved tails; at fast_hot the search
+       ends near 3.3 V and the circuit then runs at 5.0 V.
+     - serious
+     - The logic leaves reset only when replica tails of both pairs are in saturation; the offset
+       is budgeted at 3 mV at OUT from 2.7 to 5.0 V.
+     - make ramps (not run yet), supply_rise
+   * - R4
+     - With VLOGIC late, a threshold detector releases the logic near 0.9 V, where a
+       cross-coupled shifter cannot flip; 1.71 V against 5.0 V at ss and -20 C is the worst pair.
+     - serious
+     - Release needs the static VLOGIC flag; shifters sized for 1.71 V against 5.0 V with 2x
+       margin.
+     - shifters, por (vlogic_trip_v), make ramps (not run yet)
+   * - R5
+     - S_fb at OUT made the gain and distortion follow the signal through the switch's
+       body-effected on-resistance (gain near 11 at slow_cold).
+     - serious
+     - S_fb at the INN end of Rf, matched always-on switch in the Rg leg.
+     - top (gain_vv), thd
+   * - R6
+     - Output devices sized for swing give 0.6 to 0.7 mA into a short at slow_cold.
+     - serious
+     - MP and MN sized for 4 mA at the gate-drive ceiling; the limiter sets 5 mA elsewhere.
+     - short, swing, top (iq_ma over mismatch), stability
+   * - R7
+     - Enabling the output with VM at a rail drives OUT near 1 V for 1 us, 1 to 1.5 nC into the
+       cuff; a floating input cycle adds ten times its injection.
+     - moderate
+     - VM clamped across the enable edge, then released together with the input hand-over.
+     - top (release_peak_mv, release_charge_nc)
+   * - R8
+     - Breaking one local loop with the other side and the outer loop closed gives a return ratio
+       of about 0.6 that never crosses 0 dB.
+     - moderate
+     - Each side measured with the other gate held and the outer loop open at AC.
+     - stability (pm_pside_deg, pm_nside_deg)
+   * - R9
+     - CI needs 32 to 49 whole-circuit runs where the plan counted 23.
+     - moderate
+     - Under 2 minutes a whole-circuit run; faults aimed at short benches.
+     - CI time of `signoff run`
+   * - R10
+     - At slow_cold VDDA settles just below 3.0 V, so a measure at v(vdda) = 3.0 never fires.
+     - moderate
+     - The moment is taken from the supply source's own ramp.
+     - top at slow_cold (cal_time_us)
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The circuit calibrates at 3.0 V and the supply then rises to 5.0 V. The NMOS mirror that
+       feeds the PMOS bias diode sees 2 V more across it, so the PMOS tail gains about 3% on the
+       NMOS tail and the input offset moves about 1.5 mV, 15 mV at OUT. Every corner calibrates
+       at its final supply, so no row saw it.
+     - serious
+     - The NMOS mirror feeding the PMOS bias diode is cascoded.
+     - supply_rise (offset_mv after calibrating at 3.0 V and measuring at 5.0 V, mismatch set)
+   * - S2
+     - A cross-coupled replica shifter used as the VLOGIC flag is a latch: with VDDA up and
+       VLOGIC at 0 V it settles by mismatch and can read ready, ending reset and the VDDA hold
+       with no logic supply; the enable shifter can then settle on with the loop open.
+     - serious
+     - The VLOGIC flag is static (an NMOS gated by VLOGIC against a bias-current load, tripping
+       above the shifters' flip voltage); calibration is held in VDDA and the logic reset
+       whenever any flag is false.
+     - por (ready_without_vlogic, vlogic_trip_v)
+   * - S3
+     - No bench looked at the current limiter's own loop, so a limiter oscillating between 0 and
+       10 mA could read 5 mA as an average and pass.
+     - moderate
+     - The short bench is a transient with the short applied after release and prints the
+       settled current's extreme furthest from 5.5 mA; the stability bench prints the limiter
+       loop's phase margin with OUT shorted.
+     - short (source_ma, sink_ma), stability (pm_limit_source_deg, pm_limit_sink_deg)
