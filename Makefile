@@ -17,7 +17,7 @@ $(COSIM): rtl/sar_cal_cosim.sv rtl/sar_cal.sv
 	rm -rf build/sar && mkdir -p build/sar
 	cp rtl/sar_cal_cosim.sv build/sar/sar_cal_cosim.v
 	cp rtl/sar_cal.sv build/sar/sar_cal.sv
-	cd build/sar && $(NGSPICE) -b -- vlnggen -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL sar_cal_cosim.v sar_cal.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	cd build/sar && $(NGSPICE) -b -- vlnggen --top-module sar_cal_cosim -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL sar_cal_cosim.v sar_cal.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f $(COSIM) || { cat build/sar/vlnggen.log; exit 1; }
 
 # Run-time copy of the kit's buffer cell, which the top cell includes

@@ -3,13 +3,16 @@ Errand-Stim whole circuit: power-up, calibration, release and a 20 mV input step
 * Include
 .include $ROOT/cells/errand_stim.spice
 
+* Options
+* Gear integration keeps the comparator's decisions right near its threshold at these steps.
+.option method=gear
+
 * Parameters
 * The ramps reach {vdd} at tramp. The supply passes 3.0 V at t3v on its source's own ramp,
 * because at slow_cold the pin settles just below 3.0 V behind the source resistance.
 .param tramp=20u
 .param t3v={tramp*3.0/vdd}
 .param tstep=100u
-.param tstop=110u
 .param step=20m
 
 * Supplies
@@ -43,10 +46,9 @@ clead out vmid 100p
 vconst_t3v const_t3v 0 {t3v}
 vconst_half_logic const_half_logic 0 {vlogic/2}
 vconst_half_supply const_half_supply 0 {vdd/2}
-vconst_step const_step 0 {step}
 
 * Save
-.save v(const_step) v(const_t3v) v(const_half_logic) v(const_half_supply) v(vdda) v(vmid) v(out) v(inp) v(done) v(xdut.vm) i(vvdda) i(velectrode_sense)
+.save v(const_t3v) v(const_half_logic) v(const_half_supply) v(vdda) v(vmid) v(out) v(inp) v(done) v(xdut.vm) i(vvdda) i(velectrode_sense)
 + v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
 + v(xdut.rel) v(xdut.cclk) v(xdut.ready)
 
@@ -58,7 +60,6 @@ tran 5n 110u 0 100n
 * release
 meas tran t3v find v(const_t3v) at=1e-6
 meas tran vh find v(const_half_supply) at=1e-6
-meas tran step find v(const_step) at=1e-6
 meas tran t_done when v(done)=v(const_half_logic) rise=1
 if t_done < 1e-6
   echo error: DONE never rose
@@ -99,8 +100,13 @@ echo offset_mv = $&offset_mv
 meas tran supply avg i(vvdda) from=90u to=99.5u
 let iq = -1000 * supply
 echo iq_ma = $&iq
+* The electrode's current moves VMID behind its source resistance, so the gain is taken
+* against INP - VMID rather than against the source's step.
+let in_rel = v(inp) - v(vmid)
+meas tran input_before avg in_rel from=90u to=99.5u
+meas tran input_after avg in_rel from=105u to=110u
 meas tran stepped avg out_rel from=105u to=110u
-let gain = (stepped - offset) / step
+let gain = (stepped - offset) / (input_after - input_before)
 echo gain_vv = $&gain
 
 * VM during the search

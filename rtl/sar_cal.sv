@@ -1,9 +1,9 @@
-// Offset calibration search of Errand-Stim.
-// After reset ends the search waits 16 cycles with VM clamped, then decides one trim bit every
-// 5 cycles, MSB first: set the bit with VM clamped, release VM for 4 cycles, clock the comparator
-// in the last of them, and clear the bit at the edge that ends it if VM came out above VMID.
-// It then enables the output stage with VM clamped for one cycle and releases the amplifier on the
-// next edge, 48 rising edges after reset ends. Every output is a flip-flop; all are low in reset.
+// Offset calibration search. After reset ends it waits 16 cycles with VM clamped, then decides one
+// trim bit every 5 cycles, MSB first: it sets the bit with VM clamped, releases VM for 4 cycles,
+// clocks the comparator in the last of them, and clears the bit at the edge that ends it if VM came
+// out above VMID. It then enables the output stage with VM clamped for one cycle and releases the
+// amplifier on the next edge, the 48th rising edge after the synchronised reset ends. All outputs
+// are flip-flops, low in reset.
 
 module sar_cal (
     input  logic       clk,
@@ -30,8 +30,21 @@ module sar_cal (
 
   assign next_edge = edges + 6'd1;
 
+  // Reset synchroniser
+  // The POR's release is asynchronous to CLK, so it is taken through two flip-flops and the edge
+  // count starts when it leaves them, never near a clock edge.
+  logic [1:0] release_sync;
+  logic       search_rst_n;
+
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+    if (!rst_n) release_sync <= 2'b00;
+    else        release_sync <= {release_sync[0], 1'b1};
+  end
+
+  assign search_rst_n = release_sync[1];
+
+  always_ff @(posedge clk or negedge search_rst_n) begin
+    if (!search_rst_n) begin
       edges     <= 6'd0;
       phase     <= 3'd0;
       bit_index <= 3'd5;

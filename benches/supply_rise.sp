@@ -1,0 +1,88 @@
+Errand-Stim whole circuit: calibration at 3.0 V, offset after the supply rises to 5.0 V
+
+* Include
+.include $ROOT/cells/errand_stim.spice
+
+* Options
+* Gear integration keeps the comparator's decisions right near its threshold at these steps.
+.option method=gear
+
+* Parameters
+* The search runs at the bottom of the supply range; the coupled supply then rises to the top of it
+* with VMID following, as it may once the implant's supply settles.
+.param tramp=20u
+.param vlow=3.0
+.param vhigh=5.0
+.param trise_start=80u
+.param trise_end=100u
+
+* Supplies
+vvdda vdda_source 0 pwl(0 0 {tramp} {vlow} {trise_start} {vlow} {trise_end} {vhigh})
+rvdda vdda_source vdda 0.5
+vvlogic vlogic_source 0 pwl(0 0 {tramp} {vlogic})
+rvlogic vlogic_source vlogic 1
+vvmid vmid_source 0 pwl(0 0 {tramp} {vlow/2} {trise_start} {vlow/2} {trise_end} {vhigh/2})
+rvmid vmid_source vmid 10
+
+* Bias, clock, input
+ibias 0 ibias_source pwl(0 0 {tramp} 10u)
+ribias_shunt ibias_source 0 100meg
+vibias_sense ibias_source ibias 0
+vclock clock_source 0 pulse(0 {vlogic} {tramp+0.5u} 5n 5n 495n 1u)
+rclock clock_source clk 50
+rinp vmid inp 1k
+
+* DUT
+xdut vdda 0 vlogic vmid ibias clk inp out done errand_stim
+
+* Electrode: access resistance, double layer, lead capacitance
+velectrode_sense out electrode 0
+raccess electrode interface 1k
+rcharge interface vmid 10k
+cdouble interface vmid 100n
+clead out vmid 100p
+
+* Constants for the measures: the control block cannot read parameters
+vconst_half_logic const_half_logic 0 {vlogic/2}
+
+* Save
+.save v(const_half_logic) v(vdda) v(vmid) v(out) v(done) v(xdut.vm) v(xdut.rel) v(xdut.cclk) v(xdut.cmp)
++ v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
+
+* Control
+.control
+set num_threads=1
+tran 5n 130u 0 100n
+
+meas tran t_done when v(done)=v(const_half_logic) rise=1
+if t_done < 1e-6
+  echo error: DONE never rose
+  quit 1
+end
+if t_done > 75e-6
+  echo error: release too late for the low-supply window
+  quit 1
+end
+
+* code at release
+meas tran b5 find v(xdut.trim5) at=$&t_done
+meas tran b4 find v(xdut.trim4) at=$&t_done
+meas tran b3 find v(xdut.trim3) at=$&t_done
+meas tran b2 find v(xdut.trim2) at=$&t_done
+meas tran b1 find v(xdut.trim1) at=$&t_done
+meas tran b0 find v(xdut.trim0) at=$&t_done
+let code = 32*(b5 gt 1.5) + 16*(b4 gt 1.5) + 8*(b3 gt 1.5) + 4*(b2 gt 1.5) + 2*(b1 gt 1.5) + (b0 gt 1.5)
+echo code = $&code
+
+* offset at 3.0 V, then at 5.0 V
+let out_rel = v(out) - v(vmid)
+meas tran offset_low avg out_rel from=75u to=80u
+meas tran offset_high avg out_rel from=120u to=130u
+let offset_low_mv = 1000 * offset_low
+let offset_mv = 1000 * offset_high
+let drift_mv = offset_mv - offset_low_mv
+echo offset_low_mv = $&offset_low_mv
+echo offset_mv = $&offset_mv
+echo drift_mv = $&drift_mv
+.endc
+.end

@@ -1,0 +1,68 @@
+* output_stage: unity follower VM to OUT; gain-limited OTAs drive MP and MN as mirrors of their loads
+.subckt output_stage vm out en enb nb pb vdda vss
+* en high: follower. en low: both gates pulled off, out high impedance.
+
+* feedback tap
+* A small series resistor from out to the OTA inputs. Benches break the local loops with a
+* current across it, which acts as a series voltage source; the OTA gates load it with femtofarads.
+xtap out fb vss sky130_fd_pr__res_high_po w=2.85 l=1                       $ about 250 ohm
+
+* gate drivers
+* The feedback goes to the non-inverting inputs, since both output devices invert.
+xota_n fb vm pg pd nb vdda vss ota_n
+xota_p fb vm ng nd pb vdda vss ota_p
+
+* gain limit
+* At balance no current flows in R_lim, so each gate sits at its OTA's diode voltage and the
+* output device is a 10:1 mirror of the OTA load: Iq = 10 x 10 uA, about 150 uA at typical
+* with the output's larger drain voltage.
+xlimit_p pg pd vss sky130_fd_pr__res_high_po w=0.69 l=127                  $ about 60 kohm: OTA_N gain about 4
+xlimit_n ng nd vss sky130_fd_pr__res_high_po w=0.69 l=127                  $ about 60 kohm: OTA_P gain about 3.6
+
+* MP, ten units of the OTA_N load
+* 960 um: 4 mA and more at slow_cold, where the gate reaches only one OTA_N input Vgs from vdda.
+xmp1 out pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=96 l=0.5 as=27.84 ad=27.84 ps=192.58 pd=192.58
+xmp2 out pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=96 l=0.5 as=27.84 ad=27.84 ps=192.58 pd=192.58
+xmp3 out pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=96 l=0.5 as=27.84 ad=27.84 ps=192.58 pd=192.58
+xmp4 out pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=96 l=0.5 as=27.84 ad=27.84 ps=192.58 pd=192.58
+xmp5 out pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=96 l=0.5 as=27.84 ad=27.84 ps=192.58 pd=192.58
+xmp6 out pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=96 l=0.5 as=27.84 ad=27.84 ps=192.58 pd=192.58
+xmp7 out pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=96 l=0.5 as=27.84 ad=27.84 ps=192.58 pd=192.58
+xmp8 out pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=96 l=0.5 as=27.84 ad=27.84 ps=192.58 pd=192.58
+xmp9 out pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=96 l=0.5 as=27.84 ad=27.84 ps=192.58 pd=192.58
+xmp10 out pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=96 l=0.5 as=27.84 ad=27.84 ps=192.58 pd=192.58
+
+* MN, ten units of the OTA_P load
+* 480 um: 4 mA and more at slow_cold with the gate one OTA_P input Vsg from vss.
+xmn1 out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 as=13.92 ad=13.92 ps=96.58 pd=96.58
+xmn2 out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 as=13.92 ad=13.92 ps=96.58 pd=96.58
+xmn3 out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 as=13.92 ad=13.92 ps=96.58 pd=96.58
+xmn4 out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 as=13.92 ad=13.92 ps=96.58 pd=96.58
+xmn5 out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 as=13.92 ad=13.92 ps=96.58 pd=96.58
+xmn6 out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 as=13.92 ad=13.92 ps=96.58 pd=96.58
+xmn7 out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 as=13.92 ad=13.92 ps=96.58 pd=96.58
+xmn8 out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 as=13.92 ad=13.92 ps=96.58 pd=96.58
+xmn9 out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 as=13.92 ad=13.92 ps=96.58 pd=96.58
+xmn10 out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 as=13.92 ad=13.92 ps=96.58 pd=96.58
+
+* Miller compensation, each with a zero resistor
+* The resistor puts a left-half-plane zero near twice the local crossover, against the output
+* pole at gm/100 pF that a 150 uA Iq leaves at only about 6 MHz.
+xzero_p pg miller_p vss sky130_fd_pr__res_high_po w=1.41 l=12              $ about 3 kohm
+xmiller_p miller_p out sky130_fd_pr__cap_mim_m3_1 w=45 l=45                $ 4 pF: local crossover 3 MHz and more
+xzero_n ng miller_n vss sky130_fd_pr__res_high_po w=1.41 l=12              $ about 3 kohm
+xmiller_n miller_n out sky130_fd_pr__cap_mim_m3_1 w=42 l=42                $ 3.5 pF
+
+* enable
+xoff_p pg en vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58     $ beats the 20 uA OTA tail
+xoff_n ng enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* current limit
+xlimiter pg ng nb pb vdda vss current_limit
+
+* wire loads (estimated)
+cw_pg pg vss 50f
+cw_ng ng vss 50f
+cw_fb fb vss 10f
+cw_out out vss 200f
+.ends output_stage
