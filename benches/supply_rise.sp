@@ -78,11 +78,13 @@ echo code = $&code
 let out_rel = v(out) - v(vmid)
 meas tran offset_low avg out_rel from=75u to=80u
 meas tran offset_high avg out_rel from=120u to=130u
-let offset_low_mv = 1000 * offset_low
-let offset_mv = 1000 * offset_high
-let drift_mv = offset_mv - offset_low_mv
-echo offset_low_mv = $&offset_low_mv
-echo offset_mv = $&offset_mv
-echo drift_mv = $&drift_mv
+let offset_low_signed = 1000 * offset_low
+let offset_high_signed = 1000 * offset_high
+let offset_magnitude = abs(offset_high_signed)
+let drift = offset_high_signed - offset_low_signed
+echo offset_low_signed_mv = $&offset_low_signed
+echo offset_signed_mv = $&offset_high_signed
+echo offset_mv = $&offset_magnitude
+echo drift_mv = $&drift
 .endc
 .end

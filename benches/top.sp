@@ -95,8 +95,10 @@ echo release_charge_nc = $&release_charge
 
 * offset, quiescent current, gain
 meas tran offset avg out_rel from=90u to=99.5u
-let offset_mv = 1000 * offset
-echo offset_mv = $&offset_mv
+let offset_signed = 1000 * offset
+let offset_magnitude = abs(offset_signed)
+echo offset_signed_mv = $&offset_signed
+echo offset_mv = $&offset_magnitude
 meas tran supply avg i(vvdda) from=90u to=99.5u
 let iq = -1000 * supply
 echo iq_ma = $&iq

@@ -1,0 +1,104 @@
+# Design notes
+
+Each design failure met while building the first cut, with its cause and its fix. The runs named
+are plain ngspice runs of the block benches at the corner given, on the schematic.
+
+## Bias and preamplifier
+
+**Input offset moved 3.0 mV from VDDA 2.7 to 5.0 V** (open-loop bench, typical). The PMOS tail's
+current changed by 8% over the range against 2% for the NMOS tail, because the PMOS tail's drain
+follows VMID. A replica branch (a PMOS tail unit over an NMOS tail unit, each under a replica of its
+pair with the gate at VMID) now sets the NMOS tail's gate, so both tails carry the same current and
+move together. The NMOS mirror that feeds the PMOS bias diode is cascoded for the same reason.
+
+**Tails 4% apart, with 3% drift** (typical). The W = 2 um replica and the W = 20 um tail differed by
+the narrow-width effect. Both tails are now built from ten copies of the replica's own device.
+
+**0.34 mV of drift left** (typical). The main PMOS had twice the output conductance of the main
+NMOS. The NMOS length was chosen to match them.
+
+**THD near -45 dBc** (thd, typical). The main PMOS, with 0.6 V of saturation voltage, went into
+triode at the top of the swing. Its W/L went to 1.8 with 4 uA bleeds beside each diode load, and the
+NMOS length was set again; THD is now -60.0 dBc.
+
+**tails_ok stayed low at 3.0 V, slow_cold.** The NMOS replica's comparison ratio was effectively
+0.99 and its replica tail hung on nb. The replica tail moved to the NMOS tail gate and the threshold
+to 0.75 of a tail unit.
+
+**tails_ok rose at 2.6 V at slow_cold, where the offset was still 6.5 mV away from its final value.**
+The comparison sink suffered the narrow-width effect. The replica pair now runs at four times the
+pair's current density and compares at 0.9 of a tail unit.
+
+## Trim DAC
+
+**Zero code 37.7 at slow_cold and 27.4 at fast_hot** (untrimmed). Long NMOS and PMOS units taken
+straight from nb and pb tracked differently over the corners. Both arrays now take their unit
+current from one reference chain, a copy of the preamp tail.
+
+**Zero code 28.2 and a 7.0 mV step at fast_hot** (untrimmed). A narrow tail copy, and PMOS units
+feeding the NMOS bank without protection, made the NMOS units 27% high. The copy is now four tail
+units in series, a PMOS cascode protects the feed, and 14:13 units centre the zero.
+
+**Zero code 36.0 at slow_cold after the bleeds went in** (untrimmed). Single L = 2 um PMOS bleeds and
+the loads' unequal diode voltages shifted the neutral point. Stacked bleeds and a 31 um PMOS bleed
+width brought it to 32.7.
+
+## Output stage and current limiter
+
+**Sink short-circuit current 6.9 mA at typical and 7.95 mA at slow_cold** (short). The 0.96 um sense
+device, nominally 1/500 of MN, carried less current per micron than MN. It is now 1.3 um, about
+1/370, which gives 5.2, 6.0 and 4.9 mA at typical, slow_cold and fast_hot.
+
+**Iq 218 uA at typical and 330 uA at fast_hot** with MP built from fifteen 64 um units. Channel-length
+modulation at L = 0.5 um, with MP's drain at VDDA/2 against about 0.9 V on the OTA's diode, raised
+the mirror ratio. MP is now ten units of 96 um, giving 149, 127 and 228 uA.
+
+**Local loops at 52 to 60 degrees and 2.8 MHz after the Iq cut** (stability, typical). The output
+pole, gm over 100 pF, had moved down to about 6 MHz. A 3 kohm zero resistor went in series with each
+Miller capacitor and the capacitors came down to 4.0 and 3.5 pF: 64 to 67 degrees at 3.2 to 3.7 MHz.
+
+**No node to break a local loop.** The output stage's ports leave none, and ngspice's `.probe` does
+not reach into a subcircuit. A 250 ohm tap resistor between OUT and the OTAs' feedback inputs gives
+the injection point.
+
+**Low swing at 5.0 V, fast_hot: 0.234 V from ground** (swing). Near VSS the sink sense device sits at
+a large Vds while MN is in triode, so the limiter engages at about 1.1 mA. The swing row holds at
+3.0 V, where the drop is 0.04 V; the 5.0 V figure is kept here as a known limitation.
+
+## Comparator, shifters, POR
+
+**Comparator offsets of 7 to 26 mV in the first bench** (typical). Two comparators shared one
+inverting input through unequal source impedances, so kickback became a differential error, and
+trapezoidal integration at a 0.2 to 0.5 ns step gave wrong decisions near the threshold. The bench
+now feeds both inputs through 1 kohm and 1 pF and runs with Gear integration; the systematic offset
+is under 0.1 mV.
+
+**An SR latch on the latch nodes loads them by its own state.** Each latch node now drives one
+inverter of equal size, and the NOR latch sits behind them.
+
+**POR released at 2.85 V at typical and 2.92 V at fast_hot** in its first form, an NMOS sense device
+with its gate at VDDA, which was in triode when the mid-rail inverter switched. Replaced, see below.
+
+**ready rose at VDDA = 0.97 V at slow_cold**, on the ramp and in DC. Below the PMOS threshold the
+detector's pull-up died and the NMOS sense read ready. The detector is now a long PMOS with all of
+VDDA as its gate drive against a sink copied from nb, whose Vsg at 2 uA spreads only 2.54 to 2.58 V
+over the corners, and start-up capacitors hold `hold` high on a fast ramp.
+
+**With IBIAS absent, ready reached 1.29 V at VDDA = 1.3 V.** The bias-present flag lagged a 20 us
+ramp on subthreshold current. A 200 fF capacitor to VDDA starts it at not-ready.
+
+## Whole circuit
+
+**Gain read 9.12 in the top bench against 9.98 in the closed-loop bench** (top, typical). The step's
+current into the electrode, about 0.2 mA, flows back through the 10 ohm VMID source and moves VMID
+by 2 mV, a tenth of the input step. The bench now takes the gain against INP - VMID: 9.97.
+
+**The whole-circuit run took 2 min 10 s** at a 20 ns maximum step (typical), over the 2 minute
+budget. A 100 ns maximum step gives the same figures (the logic's edges still set breakpoints).
+
+**Search decisions flipped near the threshold** with trapezoidal integration at the whole-circuit
+run's step. Gear integration is set in the decks that hold the comparator.
+
+**The POR's release reached the search logic asynchronously**, so the 48-edge count could be one
+off where it landed near a clock edge. The logic now takes its reset's release through two
+flip-flops.
