@@ -8,7 +8,7 @@ STDCELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 COSIM := build/sar/sar_cal_cosim.so
 BUF   := build/stdcells/sky130_fd_sc_hd__buf_2.spice
 
-.PHONY: all top test clean
+.PHONY: all top test plots clean
 
 all: $(COSIM) $(BUF)
 
@@ -31,6 +31,12 @@ top: all
 
 test: all
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+
+# Committed plot of the calibration, from the top bench at typical (needs matplotlib)
+plots: all
+	$(SIGNOFF) sim signoff/errand_stim.toml top --corner typical --samples 0
+	python3 -m venv build/venv && build/venv/bin/pip install -q matplotlib numpy
+	build/venv/bin/python doc/plot_calibration.py build/signoff/errand_stim.sim.top/spec/top/typical doc/calibration_typical.png
 
 clean:
 	rm -rf build

@@ -52,7 +52,7 @@ vconst_half_logic const_half_logic 0 {vlogic/2}
 * Control
 .control
 set num_threads=1
-tran 5n 130u 0 100n
+tran 5n 130u 0 200n
 
 meas tran t_done when v(done)=v(const_half_logic) rise=1
 if t_done < 1e-6

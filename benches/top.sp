@@ -12,7 +12,7 @@ Errand-Stim whole circuit: power-up, calibration, release and a 20 mV input step
 * because at slow_cold the pin settles just below 3.0 V behind the source resistance.
 .param tramp=20u
 .param t3v={tramp*3.0/vdd}
-.param tstep=100u
+.param tstep=90u
 .param step=20m
 
 * Supplies
@@ -55,7 +55,7 @@ vconst_half_supply const_half_supply 0 {vdd/2}
 * Control
 .control
 set num_threads=1
-tran 5n 110u 0 100n
+tran 5n 100u 0 200n
 
 * release
 meas tran t3v find v(const_t3v) at=1e-6
@@ -80,7 +80,7 @@ echo code = $&code
 
 * release kick: peak of OUT - VMID and charge into the electrode over 20 us
 let t_kick = t_done + 20e-6
-if t_kick > 100e-6
+if t_kick > 90e-6
   echo error: release too late for the kick window
   quit 1
 end
@@ -94,20 +94,20 @@ let release_charge = abs(charge) * 1e9
 echo release_charge_nc = $&release_charge
 
 * offset, quiescent current, gain
-meas tran offset avg out_rel from=90u to=99.5u
+meas tran offset avg out_rel from=80u to=89.5u
 let offset_signed = 1000 * offset
 let offset_magnitude = abs(offset_signed)
 echo offset_signed_mv = $&offset_signed
 echo offset_mv = $&offset_magnitude
-meas tran supply avg i(vvdda) from=90u to=99.5u
+meas tran supply avg i(vvdda) from=80u to=89.5u
 let iq = -1000 * supply
 echo iq_ma = $&iq
 * The electrode's current moves VMID behind its source resistance, so the gain is taken
 * against INP - VMID rather than against the source's step.
 let in_rel = v(inp) - v(vmid)
-meas tran input_before avg in_rel from=90u to=99.5u
-meas tran input_after avg in_rel from=105u to=110u
-meas tran stepped avg out_rel from=105u to=110u
+meas tran input_before avg in_rel from=80u to=89.5u
+meas tran input_after avg in_rel from=95u to=100u
+meas tran stepped avg out_rel from=95u to=100u
 let gain = (stepped - offset) / (input_after - input_before)
 echo gain_vv = $&gain
 

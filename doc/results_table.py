@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+"""Print the README's results table from a signoff run's spec/values.csv and spec/table.md."""
+import csv
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+CORNERS = ["typical", "slow_cold", "fast_hot"]
+
+
+def load_rows(config):
+    rows = []
+    data = tomllib.loads(Path(config).read_text())
+    for include in [data.get("include")] if isinstance(data.get("include"), str) else data.get("include", []):
+        rows += tomllib.loads(Path(include).read_text()).get("spec", [])
+    return rows + data.get("spec", [])
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    if "min" in row and "max" in row:
+        return f"{row['min']} to {row['max']} {unit}".strip()
+    if "min" in row:
+        return f">= {row['min']} {unit}".strip()
+    if "max" in row:
+        return f"<= {row['max']} {unit}".strip()
+    return "reported"
+
+
+def number(text):
+    return f"{float(text):.4g}"
+
+
+def main(config, spec_dir):
+    values = defaultdict(dict)
+    samples = defaultdict(list)
+    for line in csv.DictReader(open(Path(spec_dir) / "values.csv")):
+        where = line["where"].split(" vdd=")[0]
+        if " sample " in where or "sigma" in where:
+            samples[line["row"]].append(line["value"])
+        else:
+            values[line["row"]][where] = line["value"]
+
+    status = {}
+    for line in open(Path(spec_dir) / "table.md"):
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 8 and cells[0] not in ("Row", "---"):
+            status[cells[0]] = cells[7]
+
+    print("| Row | Limit | typical | slow_cold | fast_hot | mismatch set (20 runs, typical) | Status |")
+    print("|---|---|---|---|---|---|---|")
+    for row in load_rows(config):
+        name = row["name"]
+        corners = [number(values[name][c]) if c in values[name] else "" for c in CORNERS]
+        spread = ""
+        if samples[name]:
+            figures = sorted(float(value) for value in samples[name])
+            spread = number(figures[0]) if len(figures) == 1 else f"{figures[0]:.4g} to {figures[-1]:.4g}"
+        print(f"| {row['about']} | {limit_text(row)} | " + " | ".join(corners) + f" | {spread} | {status.get(row['about'], 'not run')} |")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: results_table.py CONFIG SPEC_DIR")
+    main(sys.argv[1], sys.argv[2])

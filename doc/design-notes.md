@@ -93,8 +93,10 @@ ramp on subthreshold current. A 200 fF capacitor to VDDA starts it at not-ready.
 current into the electrode, about 0.2 mA, flows back through the 10 ohm VMID source and moves VMID
 by 2 mV, a tenth of the input step. The bench now takes the gain against INP - VMID: 9.97.
 
-**The whole-circuit run took 2 min 10 s** at a 20 ns maximum step (typical), over the 2 minute
-budget. A 100 ns maximum step gives the same figures (the logic's edges still set breakpoints).
+**The whole-circuit run took 2 min 10 s** at a 20 ns maximum step (typical), and 2 min 32 s at
+slow_cold inside a full sign-off run with eight runs side by side, over the 2 minute budget. A 200 ns
+maximum step (the logic's edges still set breakpoints) and a run that ends 10 us after the gain step
+give the same figures at typical in 69 s on one thread.
 
 **Search decisions flipped near the threshold** with trapezoidal integration at the whole-circuit
 run's step. Gear integration is set in the decks that hold the comparator.
