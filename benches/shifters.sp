@@ -1,8 +1,9 @@
-* level_up at VLOGIC {vlogic} against VDDA 5.0 V: both edges, delays, safe state in hold
+* level_up at VLOGIC {vlogic} against VDDA {vdd}: both edges, delays, safe state in hold
 
 * Parameters
-* VDDA is 5.0 V at every corner: the shifter's hardest case pairs the corner's VLOGIC with it.
-.param supply=5.0
+* The rows set VDDA to 5.0 V at every corner: the shifter's hardest case pairs the corner's VLOGIC
+* with it.
+.param supply={vdd}
 .param high={supply/2}
 .param low_logic={vlogic/2}
 

@@ -9,7 +9,9 @@ are plain ngspice runs of the block benches at the corner given, on the schemati
 current changed by 8% over the range against 2% for the NMOS tail, because the PMOS tail's drain
 follows VMID. A replica branch (a PMOS tail unit over an NMOS tail unit, each under a replica of its
 pair with the gate at VMID) now sets the NMOS tail's gate, so both tails carry the same current and
-move together. The NMOS mirror that feeds the PMOS bias diode is cascoded for the same reason.
+move together. The NMOS mirror that feeds the PMOS bias diode is cascoded for the same reason:
+with that cascode shorted out, the supply_rise bench at typical (calibration at 3.0 V, offset read
+at 5.0 V, scratch run) moved the offset by -3.9 mV at OUT, against -0.46 mV with it.
 
 **Tails 4% apart, with 3% drift** (typical). The W = 2 um replica and the W = 20 um tail differed by
 the narrow-width effect. Both tails are now built from ten copies of the replica's own device.
