@@ -71,9 +71,15 @@ set num_threads=1
 op
 ac dec 40 10 100meg
 let gain=db((v(out)-v(vmid))/(v(insrc)-v(vmid)))
+let gain_lf = -1000
+let bw = -1
 meas ac gain_lf find gain at=1k
 let g3=gain_lf-3
 meas ac bw when gain=g3 fall=1
+if (gain_lf lt -999) or (bw lt 0)
+  echo error: the gain or its -3 dB point was not found
+  quit 1
+end
 let bw_khz=bw/1e3
 echo gain_db = $&gain_lf
 echo bw_khz = $&bw_khz

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice by reading it against the specification. Nothing was simulated in
 either round; the failing cases below are calculations from the plan's figures and the kit's model
 parameters. Each fix went into the plan before the circuits were designed, and each case has a
-test or run that covers it. The results of those runs are kept in the review table (doc/review.md).
+test or run that covers it. The results of those runs are kept in the Review table.
 
 First round
 -----------

@@ -21,7 +21,7 @@ NMOS. The NMOS length was chosen to match them.
 
 **THD near -45 dBc** (thd, typical). The main PMOS, with 0.6 V of saturation voltage, went into
 triode at the top of the swing. Its W/L went to 1.8 with 4 uA bleeds beside each diode load, and the
-NMOS length was set again; THD is now -60.0 dBc.
+NMOS length was set again; THD is now -59.99 dBc, 0.01 dB short of the stretch goal.
 
 **tails_ok stayed low at 3.0 V, slow_cold.** The NMOS replica's comparison ratio was effectively
 0.99 and its replica tail hung on nb. The replica tail moved to the NMOS tail gate and the threshold
