@@ -63,9 +63,13 @@ itest_pg 0 xdut.xoutput.pg dc 0 ac 0
 itest_ng 0 xdut.xoutput.ng dc 0 ac 0
 chold_turn_p xdut.xoutput.xlimiter.turn_p 0 1e-18
 chold_turn_n xdut.xoutput.xlimiter.turn_n 0 1e-18
+* preamp tail-replica loop (Blackman at the branch node): test current into the branch, and a
+* hold on the tails' common gate that kills the loop
+itest_branch 0 xdut.xpreamp.branch dc 0 ac 0
+chold_ngate xdut.ngate 0 1e-18
 
 * Save
-.save i(vdda) v(out) v(vmid) v(xdut.xoutput.fb) v(xdut.xoutput.pg) v(xdut.xoutput.ng)
+.save i(vdda) v(out) v(vmid) v(xdut.xoutput.fb) v(xdut.xoutput.pg) v(xdut.xoutput.ng) v(xdut.xpreamp.branch)
 
 * Control
 * Each crossover is checked before use: a measure that does not cross leaves its vector at -1,
@@ -166,6 +170,31 @@ end
 alter itap acmag = 0
 alter raccess 1k
 alter chold_vm 1e-18
+
+* tail-replica loop: T = Z_dead / Z_closed - 1 at the branch node
+alter itest_branch acmag = 1
+ac dec 40 100 1g
+let zclosed = v(xdut.xpreamp.branch)
+set plot_closed = $curplot
+alter chold_ngate 1
+ac dec 40 100 1g
+let t = v(xdut.xpreamp.branch) / {$plot_closed}.zclosed - 1
+let tdb = db(t)
+let tph = 180 / pi * cph(t)
+let tail_crossing = -1
+meas ac tail_crossing when tdb=0 fall=1
+if tail_crossing < 0
+  echo error: tail-replica loop gain never crosses 0 dB
+  set failed
+else
+  meas ac tail_phase find tph at=$&tail_crossing
+  let pm = 180 + tail_phase
+  let ugf = tail_crossing / 1e6
+  echo pm_tail_replica_deg = $&pm
+  echo tail_replica_ugf_mhz = $&ugf
+end
+alter chold_ngate 1e-18
+alter itest_branch acmag = 0
 
 * source limiter: T = Z_dead / Z_closed - 1 at MP's gate, OUT shorted to VSS, input high
 alter vinp dc = $drive_high

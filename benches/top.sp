@@ -50,7 +50,7 @@ vconst_half_supply const_half_supply 0 {vdd/2}
 * Save
 .save v(const_t3v) v(const_half_logic) v(const_half_supply) v(vdda) v(vmid) v(out) v(inp) v(done) v(xdut.vm) i(vvdda) i(velectrode_sense)
 + v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
-+ v(xdut.rel) v(xdut.cclk) v(xdut.ready)
++ v(xdut.rel) v(xdut.cclk) v(xdut.ready) v(xdut.en)
 
 * Control
 .control
@@ -68,6 +68,11 @@ end
 let cal_time = (t_done - t3v) * 1e6
 echo cal_time_us = $&cal_time
 
+* supply at which the logic leaves reset (POR and ready flags)
+meas tran t_ready when v(xdut.ready)=v(const_half_supply) rise=1
+meas tran ready_v find v(vdda) at=$&t_ready
+echo ready_supply_v = $&ready_v
+
 * code at release
 meas tran b5 find v(xdut.trim5) at=$&t_done
 meas tran b4 find v(xdut.trim4) at=$&t_done
@@ -78,20 +83,39 @@ meas tran b0 find v(xdut.trim0) at=$&t_done
 let code = 32*(b5 gt vh) + 16*(b4 gt vh) + 8*(b3 gt vh) + 4*(b2 gt vh) + 2*(b1 gt vh) + (b0 gt vh)
 echo code = $&code
 
-* release kick: peak of OUT - VMID and charge into the electrode over 20 us
-let t_kick = t_done + 20e-6
+* enable edge: the output stage leaves high impedance one cycle before DONE
+meas tran t_enable when v(xdut.en)=v(const_half_supply) rise=1
+if t_enable < 1e-6
+  echo error: the output stage was never enabled
+  quit 1
+end
+if t_enable > t_done
+  echo error: the output stage was enabled after DONE
+  quit 1
+end
+
+* power-up and calibration: peak of OUT - VMID before the enable edge
+let out_rel = v(out) - v(vmid)
+meas tran pre_max max out_rel from=0 to=$&t_enable
+meas tran pre_min min out_rel from=0 to=$&t_enable
+let pre_release_peak = 1000 * max(abs(pre_max), abs(pre_min))
+echo pre_release_peak_mv = $&pre_release_peak
+
+* release: peak of OUT - VMID and charge into the electrode over 20 us from the enable edge
+let t_kick = t_enable + 20e-6
 if t_kick > 90e-6
   echo error: release too late for the kick window
   quit 1
 end
-let out_rel = v(out) - v(vmid)
-meas tran kick_max max out_rel from=$&t_done to=$&t_kick
-meas tran kick_min min out_rel from=$&t_done to=$&t_kick
+meas tran kick_max max out_rel from=$&t_enable to=$&t_kick
+meas tran kick_min min out_rel from=$&t_enable to=$&t_kick
 let release_peak = 1000 * max(abs(kick_max), abs(kick_min))
 echo release_peak_mv = $&release_peak
-meas tran charge integ i(velectrode_sense) from=$&t_done to=$&t_kick
+meas tran charge integ i(velectrode_sense) from=$&t_enable to=$&t_kick
 let release_charge = abs(charge) * 1e9
 echo release_charge_nc = $&release_charge
+let enable_to_done = (t_done - t_enable) * 1e6
+echo enable_to_done_us = $&enable_to_done
 
 * offset, quiescent current, gain
 meas tran offset avg out_rel from=80u to=89.5u

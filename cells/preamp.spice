@@ -72,6 +72,9 @@ xbn_tail bn_tail ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0
 * follower: the branch sits one Vgs above ngate, inside both pair replicas' saturation window
 xfollow vdda branch ngate vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xfollow_sink ngate nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58        $ 2 uA
+* Loop compensation: the branch node's own 30 fF put the loop's crossover at 46 MHz, beyond the
+* pole that the follower's 2 uA makes against the tails' gates on ngate (22 degrees of margin).
+xc_branch branch vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                           $ 1 pF: crossover near 2 MHz
 
 * NMOS tail replica
 * Sinks a tail unit's current at the real tail's headroom against 1.5 uA from above: the top
@@ -83,10 +86,18 @@ xrn_ref rn_top pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=2 as=1.74 ad=1.74
 * PMOS tail replica
 * The PMOS tail has the least headroom (0.3 V at 3.0 V, slow_cold). Its replica pair device runs
 * at four times the pair's density, so it loses headroom first, and must still source more
-* than 0.9 of a tail unit (the longer NMOS below): the flag rises near 2.7 V at slow_cold.
-xrp_tail rp_tail pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58     $ one tail unit
-xrp_pair rp_bottom vmid rp_tail rp_tail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xrp_ref rp_bottom nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2.2 as=0.58 ad=0.58 ps=4.58 pd=4.58      $ 1.8 uA
+* than 0.9 of a tail unit each (the longer NMOS below): the flag rises near 2.7 V at slow_cold.
+* Four units against four sinks: with one of each, the margin's sigma over mismatch was 5 % of
+* an 11 % margin, and one run of the 20-run set held the flag low at 3.3 V; with four, 3 %.
+xrp_tail1 rp_tail pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58    $ four tail units
+xrp_tail2 rp_tail pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xrp_tail3 rp_tail pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xrp_tail4 rp_tail pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xrp_pair rp_bottom vmid rp_tail rp_tail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xrp_ref1 rp_bottom nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2.2 as=0.58 ad=0.58 ps=4.58 pd=4.58      $ 1.8 uA each
+xrp_ref2 rp_bottom nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2.2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xrp_ref3 rp_bottom nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2.2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xrp_ref4 rp_bottom nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2.2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * ready flag
 * Long gates keep the through current small while the flag nodes move slowly with the supply.
