@@ -61,15 +61,17 @@ rshort_low out 0 1e12
 rshort_high out vdda 1e12
 itest_pg 0 xdut.xoutput.pg dc 0 ac 0
 itest_ng 0 xdut.xoutput.ng dc 0 ac 0
-chold_turn_p xdut.xoutput.xlimiter.turn_p 0 1e-18
-chold_turn_n xdut.xoutput.xlimiter.turn_n 0 1e-18
+* The output stage is simulated from its extraction, where the limiter's inner nets are flat.
+chold_turn_p xdut.xoutput.xlimiter_turn_p 0 1e-18
+chold_turn_n xdut.xoutput.xlimiter_turn_n 0 1e-18
 * preamp tail-replica loop (Blackman at the branch node): test current into the branch, and a
 * hold on the tails' common gate that kills the loop
 itest_branch 0 xdut.xpreamp.branch dc 0 ac 0
 chold_ngate xdut.ngate 0 1e-18
 
 * Save
-.save i(vdda) v(out) v(vmid) v(xdut.xoutput.fb) v(xdut.xoutput.pg) v(xdut.xoutput.ng) v(xdut.xpreamp.branch)
+.save i(vdda) v(vdda) v(out) v(vmid) v(xdut.xoutput.fb) v(xdut.xoutput.pg) v(xdut.xoutput.ng) v(xdut.xpreamp.branch)
++ v(xdut.xoutput.xlimiter_turn_p) v(xdut.xoutput.xlimiter_turn_n) v(xdut.ngate)
 
 * Control
 * Each crossover is checked before use: a measure that does not cross leaves its vector at -1,
@@ -77,6 +79,23 @@ chold_ngate xdut.ngate 0 1e-18
 .control
 set num_threads=1
 op
+
+* Every probed net must exist: a misspelt one becomes a new floating node, held at 0 V by gmin,
+* and quietly moves every loop. The idle limiter mirrors sit within 30 mV of a rail at fast_hot,
+* so the test is only that each net is driven.
+let probes = 0 * unitvec(7)
+let probes[0] = v(xdut.xoutput.fb)
+let probes[1] = v(xdut.xoutput.pg)
+let probes[2] = v(xdut.xoutput.ng)
+let probes[3] = v(xdut.xoutput.xlimiter_turn_p)
+let probes[4] = v(xdut.xoutput.xlimiter_turn_n)
+let probes[5] = v(xdut.xpreamp.branch)
+let probes[6] = v(xdut.ngate)
+if vecmin(probes) < 1e-3
+  echo error: a probed net is missing
+  print probes
+  quit 1
+end
 * limiter cases: the input 0.3 V off VMID, ten times that at OUT, drives OUT into the short
 let drive_high = v(vmid) + 0.3
 let drive_low = v(vmid) - 0.3

@@ -1,5 +1,4 @@
 * amplifier: the released amplifier, gain of ten about VMID
-.include $ROOT/cells/output_stage.spice
 .subckt amplifier vdda vss vmid ibias inp out vm nb pb tails_ok trim5 trim4 trim3 trim2 trim1 trim0
 + trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 rel relb run runb en enb
 

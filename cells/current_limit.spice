@@ -22,9 +22,4 @@ xturn_n turn_n sense_n vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 as=2.32 ad
 xreturn_n turn_n turn_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xpull_n ng turn_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58           $ x5: 10 times the excess beats the OTA tail
 
-* wire loads (estimated)
-cw_sense_p sense_p vss 5f
-cw_sense_n sense_n vss 5f
-cw_turn_p turn_p vss 5f
-cw_turn_n turn_n vss 5f
 .ends current_limit

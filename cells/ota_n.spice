@@ -15,8 +15,4 @@ xinn out inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 as=5.8 ad=5.8 ps=40.
 xdiode diode diode vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=96 l=0.5 as=27.84 ad=27.84 ps=192.58 pd=192.58   $ one unit of MP: Iq = 10 x 10 uA
 xmirror out diode vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=96 l=0.5 as=27.84 ad=27.84 ps=192.58 pd=192.58
 
-* wire loads (estimated)
-cw_out out vss 20f
-cw_diode diode vss 20f
-cw_tail tail vss 10f
 .ends ota_n

@@ -15,8 +15,4 @@ xinn out inn tail vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 as=11.6 ad=11.6 ps=
 xdiode diode diode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 as=13.92 ad=13.92 ps=96.58 pd=96.58   $ one unit of MN: Iq = 10 x 10 uA
 xmirror out diode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 as=13.92 ad=13.92 ps=96.58 pd=96.58
 
-* wire loads (estimated)
-cw_out out vss 20f
-cw_diode diode vss 20f
-cw_tail tail vss 10f
 .ends ota_p

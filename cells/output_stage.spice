@@ -15,9 +15,19 @@ xota_p fb vm ng nd pb vdda vss ota_p
 * gain limit
 * At balance no current flows in R_lim, so each gate sits at its OTA's diode voltage and the
 * output device is a 10:1 mirror of the OTA load: Iq = 10 x 10 uA, about 150 uA at typical
-* with the output's larger drain voltage.
-xlimit_p pg pd vss sky130_fd_pr__res_high_po w=0.69 l=127                  $ about 60 kohm: OTA_N gain about 4
-xlimit_n ng nd vss sky130_fd_pr__res_high_po w=0.69 l=127                  $ about 60 kohm: OTA_P gain about 3.6
+* with the output's larger drain voltage. Each R_lim is six straight segments in series, as drawn.
+xlimit_p1 pg limit_p1 vss sky130_fd_pr__res_high_po w=0.69 l=21.17                 $ six segments, about 60 kohm: OTA_N gain about 4
+xlimit_p2 limit_p1 limit_p2 vss sky130_fd_pr__res_high_po w=0.69 l=21.17
+xlimit_p3 limit_p2 limit_p3 vss sky130_fd_pr__res_high_po w=0.69 l=21.17
+xlimit_p4 limit_p3 limit_p4 vss sky130_fd_pr__res_high_po w=0.69 l=21.17
+xlimit_p5 limit_p4 limit_p5 vss sky130_fd_pr__res_high_po w=0.69 l=21.17
+xlimit_p6 limit_p5 pd vss sky130_fd_pr__res_high_po w=0.69 l=21.17
+xlimit_n1 ng limit_n1 vss sky130_fd_pr__res_high_po w=0.69 l=21.17                 $ six segments, about 60 kohm: OTA_P gain about 3.6
+xlimit_n2 limit_n1 limit_n2 vss sky130_fd_pr__res_high_po w=0.69 l=21.17
+xlimit_n3 limit_n2 limit_n3 vss sky130_fd_pr__res_high_po w=0.69 l=21.17
+xlimit_n4 limit_n3 limit_n4 vss sky130_fd_pr__res_high_po w=0.69 l=21.17
+xlimit_n5 limit_n4 limit_n5 vss sky130_fd_pr__res_high_po w=0.69 l=21.17
+xlimit_n6 limit_n5 nd vss sky130_fd_pr__res_high_po w=0.69 l=21.17
 
 * MP, ten units of the OTA_N load
 * 960 um: 4 mA and more at slow_cold, where the gate reaches only one OTA_N input Vgs from vdda.
@@ -47,11 +57,18 @@ xmn10 out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 as=13.92 ad=13.92 p
 
 * Miller compensation, each with a zero resistor
 * The resistor puts a left-half-plane zero near twice the local crossover, against the output
-* pole at gm/100 pF that a 150 uA Iq leaves at only about 6 MHz.
+* pole at gm/100 pF that a 150 uA Iq leaves at only about 6 MHz. The generator draws MIM units
+* of 30 um at most, so each capacitor is four units.
 xzero_p pg miller_p vss sky130_fd_pr__res_high_po w=1.41 l=12              $ about 3 kohm
-xmiller_p miller_p out sky130_fd_pr__cap_mim_m3_1 w=45 l=45                $ 4 pF: local crossover 3 MHz and more
+xmiller_p1 miller_p out sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5          $ four units, 4 pF: local crossover 3 MHz and more
+xmiller_p2 miller_p out sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+xmiller_p3 miller_p out sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+xmiller_p4 miller_p out sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 xzero_n ng miller_n vss sky130_fd_pr__res_high_po w=1.41 l=12              $ about 3 kohm
-xmiller_n miller_n out sky130_fd_pr__cap_mim_m3_1 w=42 l=42                $ 3.5 pF
+xmiller_n1 miller_n out sky130_fd_pr__cap_mim_m3_1 w=21 l=21              $ four units, 3.5 pF
+xmiller_n2 miller_n out sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xmiller_n3 miller_n out sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xmiller_n4 miller_n out sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
 * enable
 xoff_p pg en vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58     $ beats the 20 uA OTA tail
@@ -60,9 +77,4 @@ xoff_n ng enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=
 * current limit
 xlimiter pg ng nb pb vdda vss current_limit
 
-* wire loads (estimated)
-cw_pg pg vss 50f
-cw_ng ng vss 50f
-cw_fb fb vss 10f
-cw_out out vss 200f
 .ends output_stage

@@ -117,3 +117,41 @@ Second round
        settled current's extreme furthest from 5.5 mA; the stability bench prints the limiter
        loop's phase margin with OUT shorted.
      - short (source_ma, sink_ma), stability (pm_limit_source_deg, pm_limit_sink_deg)
+
+Review of the first cut
+-----------------------
+
+The first complete circuit was reviewed by reading its cells and benches and by scratch runs of the
+benches at typical. These cases came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - In the top bench at typical, OUT - VMID falls to -10.5 mV at 68.8 us with 10.5 uA into the
+       electrode, 0.3 us after the enable edge and 0.7 us before DONE. The release figures were
+       measured from DONE, so they missed it.
+     - moderate
+     - The release peak and charge are measured over 20 us from the enable edge, and the peak
+       before it from power-up; all three are rows at every corner and over the mismatch set.
+     - top (release_peak_mv, release_charge_nc, pre_release_peak_mv)
+   * - C2
+     - The preamplifier's tail-replica loop (branch node, follower, ngate, tail units, replica
+       tail) crossed 0 dB at 59 MHz with -160 degrees of phase. The transient benches damp
+       ringing at such frequencies, so none showed it.
+     - serious
+     - A 1 pF capacitor on the branch node makes it the loop's dominant pole.
+     - stability (pm_tail_replica_deg)
+   * - C3
+     - The CPU budget was judged on the wall time of one run inside a loaded CI run, which
+       depends on what else runs beside it.
+     - moderate
+     - The budget is the CPU time of one whole-circuit run on one thread, and the wall time of CI
+       on 8 cores, each recorded with the run that made it.
+     - Recorded runs, CPU budget

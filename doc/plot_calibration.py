@@ -2,8 +2,10 @@
 """Plot VM, the search's control lines and OUT over power-up from a whole-circuit run.
 
 Reruns the deck that `signoff sim` left for the top bench with a data dump added, in that run's own
-folder, and writes the PNG given. The run and the PNG's source are the schematic at that corner.
+folder and with that run's ngspice settings, and writes the PNG given. The circuit is the one that
+run simulated: transistors, with the output stage extracted from its layout.
 """
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -22,7 +24,11 @@ def main(run_folder, png):
     deck = (folder / "run.sp").read_text()
     dump = "wrdata calibration.txt " + " ".join(SIGNALS) + "\n"
     (folder / "plot.sp").write_text(deck.replace("\n.endc", "\n" + dump + ".endc", 1))
-    subprocess.run(["ngspice", "-b", "plot.sp"], cwd=folder, check=True, stdout=subprocess.DEVNULL)
+    settings = folder.parents[2] / "spice"
+    if not (settings / ".spiceinit").is_file():
+        sys.exit(f"no ngspice settings beside the run: {settings}")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(settings))
+    subprocess.run(["ngspice", "-b", "plot.sp"], cwd=folder, check=True, stdout=subprocess.DEVNULL, env=environment)
 
     data = np.loadtxt(folder / "calibration.txt")
     time_us = data[:, 0] * 1e6
@@ -43,7 +49,7 @@ def main(run_folder, png):
     axes[2].set_ylabel("OUT - VMID (mV)")
     axes[2].set_ylim(-50, 250)
     axes[2].set_xlabel("time (us)")
-    figure.suptitle("Power-up, calibration, release and a 20 mV input step (schematic)", fontsize=10)
+    figure.suptitle("Power-up, calibration, release and a 20 mV input step (output stage extracted)", fontsize=10)
     figure.tight_layout()
     figure.savefig(png, dpi=80)
 

@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Print the README's results table from a signoff run's spec/values.csv and spec/table.md."""
+"""Print the README's results table from a signoff run's spec/values.csv and spec/table.md.
+
+A row whose bench simulated the output stage from its extraction says so: the run folders'
+netlists are read for the flat, extracted output_stage subcircuit.
+"""
 import csv
 import sys
 import tomllib
@@ -28,6 +32,30 @@ def limit_text(row):
     return "reported"
 
 
+def holds_extracted_stage(spec_dir, bench):
+    """True if every run of the bench simulated the extracted output stage, False if none held
+    the stage; a mix, or a run folder with no netlist, is an error."""
+    netlists = sorted(Path(spec_dir, bench).glob("*/cells.spice"))
+    if not netlists:
+        raise SystemExit(f"no run folder with a netlist for bench {bench} in {spec_dir}")
+    found = set()
+    for netlist in netlists:
+        lines = netlist.read_text().splitlines()
+        starts = [k for k, line in enumerate(lines) if line.split()[:2] == [".subckt", "output_stage"]]
+        if not starts:
+            found.add("none")
+        elif starts[0] > 0 and "extracted by Magic" in lines[starts[0] - 1]:
+            found.add("extracted")
+        else:
+            found.add("schematic")
+    if len(found) != 1:
+        raise SystemExit(f"bench {bench} holds the output stage in more than one form: {sorted(found)}")
+    form = found.pop()
+    if form == "schematic":
+        raise SystemExit(f"bench {bench} simulated the output stage's schematic, not its extraction")
+    return form == "extracted"
+
+
 def number(text):
     return f"{float(text):.4g}"
 
@@ -50,14 +78,22 @@ def main(config, spec_dir):
 
     print("| Row | Limit | typical | slow_cold | fast_hot | mismatch set (20 runs, typical) | Status |")
     print("|---|---|---|---|---|---|---|")
+    extracted = {}
     for row in load_rows(config):
         name = row["name"]
+        bench = row["figure"].split(".")[0]
+        state = status.get(row["about"], "not run")
+        if Path(spec_dir, bench).is_dir():
+            if bench not in extracted:
+                extracted[bench] = holds_extracted_stage(spec_dir, bench)
+            if extracted[bench]:
+                state = state.replace("on the schematic", "with the output stage extracted")
         corners = [number(values[name][c]) if c in values[name] else "" for c in CORNERS]
         spread = ""
         if samples[name]:
             figures = sorted(float(value) for value in samples[name])
             spread = number(figures[0]) if len(figures) == 1 else f"{figures[0]:.4g} to {figures[-1]:.4g}"
-        print(f"| {row['about']} | {limit_text(row)} | " + " | ".join(corners) + f" | {spread} | {status.get(row['about'], 'not run')} |")
+        print(f"| {row['about']} | {limit_text(row)} | " + " | ".join(corners) + f" | {spread} | {state} |")
 
 
 if __name__ == "__main__":

@@ -23,6 +23,34 @@ NMOS. The NMOS length was chosen to match them.
 triode at the top of the swing. Its W/L went to 1.8 with 4 uA bleeds beside each diode load, and the
 NMOS length was set again; THD is now -59.99 dBc, 0.01 dB short of the stretch goal.
 
+**The tail-replica loop had 22 degrees of phase margin** (stability, typical). The loop runs from
+the branch node through the follower to ngate, the tail units and the replica tail, and back to the
+branch. Its gain crossed 0 dB at 46 MHz, beyond the pole that the follower's 2 uA makes against the
+tails' gates on ngate. The transient benches damp ringing at such frequencies, so none of them
+showed it. A 1 pF MIM capacitor on the branch node puts the crossover at 2.2 MHz: 84 to 85 degrees
+at the three corners, now the row phase_margin_tail_replica. This is the only feedback loop in the
+bias path. The bias block's reference stack, the trim DAC's reference chain and the flag replicas
+are open-loop mirrors and comparators, as read from their netlists.
+
+**One run of the mismatch set never left reset** (top, 20-run set at typical, sample 10 and, after
+the capacitor above moved the draws, sample 17). The PMOS tail flag compared one replica tail unit
+against a 1.8 uA sink copied from nb, a margin of 11% at 3.3 V. A Monte Carlo of that comparison
+alone over 40 seeds gave a sigma of 5.1% of the unit current, so about one run in 40 held the flag
+low. Two local comparisons were tried first, against two tail units with full headroom through a
+10:9 NMOS mirror. With those units draining straight into the mirror near 1 V, their larger drain
+voltage gave them more than 10% over the replica, and no run left reset at any corner. Under a pair
+device like the real one the margin at 3.3 V was 9%, and one run of the 20 still held the flag low.
+The flag now compares four replica units against four sinks from nb: the sigma over 40 seeds is
+3.2% of the same 11% margin, and all 20 runs of the set leave reset.
+
+**A misspelt probe turned the stability bench's figures wrong without an error.** A hold capacitor
+connected to a node name that did not exist (a port's inner name) made a new floating node, and
+ngspice's operating point with it moved every loop: the outer loop read 61 degrees at 1.18 MHz
+against 79 degrees at 0.55 MHz. The same happened when the output stage became an extracted,
+flattened netlist, where the limiter's inner nets are xlimiter_turn_p and xlimiter_turn_n. The
+bench now checks at the operating point that every probed net sits inside the rails, and fails
+otherwise.
+
 **tails_ok stayed low at 3.0 V, slow_cold.** The NMOS replica's comparison ratio was effectively
 0.99 and its replica tail hung on nb. The replica tail moved to the NMOS tail gate and the threshold
 to 0.75 of a tail unit.
@@ -66,6 +94,26 @@ the injection point.
 **Low swing at 5.0 V, fast_hot: 0.234 V from ground** (swing). Near VSS the sink sense device sits at
 a large Vds while MN is in triode, so the limiter engages at about 1.1 mA. The swing row holds at
 3.0 V, where the drop is 0.04 V; the 5.0 V figure is kept here as a known limitation.
+
+## Output stage layout
+
+**The generator draws MIM capacitors of 30 um at most.** The Miller capacitors of 45 and 42 um are
+four units of 22.5 and 21 um each, in the schematic as in the layout. The extra perimeter adds
+about 0.8% to each.
+
+**Each R_lim is six straight segments in series.** The generator's bent resistor left its end
+contacts without local interconnect, so the segments are drawn straight and joined head to head
+in metal1. The schematic has the same six segments.
+
+**Devices with their own guard rings could not abut.** The contacts of two rings met at the shared
+corners with 0.004 um between them, and rings held apart need 2 um between HV wells. The devices are
+drawn without rings, and each row has one tap ring and one well.
+
+**The first extraction shorted both Miller capacitors and FB to OUT.** The capacitor arrays land
+with their centre, not their corner, at the requested point, so the bar meant for the bottom plates
+ran through the gap between the top plates. The feedback tap's OUT head sat on the FB track. Each
+array is now moved to its intended centre after it is drawn, the tap sits above the FB track, and
+LVS matches.
 
 ## Comparator, shifters, POR
 
