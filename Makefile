@@ -2,15 +2,19 @@
 
 SIGNOFF  ?= signoff
 NGSPICE  ?= ngspice
+PYTHON_EXE ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STDCELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-COSIM := build/sar/sar_cal_cosim.so
-BUF   := build/stdcells/sky130_fd_sc_hd__buf_2.spice
+COSIM  := build/sar/sar_cal_cosim.so
+BUF    := build/stdcells/sky130_fd_sc_hd__buf_2.spice
+LAYOUT := build/layout/output_stage.mag
+MAGIC  ?= magic
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all top test plots clean
 
-all: $(COSIM) $(BUF)
+all: $(COSIM) $(BUF) $(LAYOUT)
 
 # Verilator library for ngspice's d_cosim; vlnggen names it after the first .v file
 $(COSIM): rtl/sar_cal_cosim.sv rtl/sar_cal.sv
@@ -26,17 +30,50 @@ $(BUF): $(STDCELLS)
 	awk '/^\.subckt sky130_fd_sc_hd__buf_2 /,/^\.ends/' $< > $@
 	grep -q '^\.ends' $@
 
+# Drawn core, from the kit's device generators
+$(LAYOUT): layout/output_stage.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/output_stage.tcl < /dev/null > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
+	test -f $@ || { cat build/layout.log; exit 1; }
+
 top: all
 	$(SIGNOFF) sim signoff/errand_stim.toml top --corner typical --samples 0
 
 test: all
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
-# Committed plot of the calibration, from the top bench at typical (needs matplotlib)
+# Committed plots: the calibration from the top bench at typical (needs matplotlib), and the drawn
+# stage through KLayout's Python module
 plots: all
 	$(SIGNOFF) sim signoff/errand_stim.toml top --corner typical --samples 0
 	python3 -m venv build/venv && build/venv/bin/pip install -q matplotlib numpy
 	build/venv/bin/python doc/plot_calibration.py build/signoff/errand_stim.sim.top/spec/top/typical doc/calibration_typical.png
+	$(PYTHON_EXE) doc/plot_layout.py build/layout/output_stage.gds $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/layout_output_stage.png
 
 clean:
 	rm -rf build
+
+# Recorded runs (doc/runs.md), not run in CI: whole-circuit ramps and block benches at the range crossings
+RUNS_OUT  ?= build/runs
+RUNS_JOBS ?= 4
+CROSSINGS := slow_hot_low_supply,slow_hot_high_supply,fast_cold_low_supply,fast_cold_high_supply,fast_passives_high,slow_passives_low
+RAMP_FIGURES := cal_time_us|offset_mv|code|pre_release_peak_mv|done_before_release_v|done_supply_v|reset_release_supply_v
+
+.PHONY: ramps crossings
+
+# A row that a run misses makes signoff exit 1; the figures are printed all the same.
+ramps: all
+	-$(SIGNOFF) sim runs/ramps.toml top --corner slow_cold,fast_hot --at tramp=20u,1m --samples 0 --out $(RUNS_OUT)/ramps -j $(RUNS_JOBS)
+	-$(SIGNOFF) sim runs/ramps.toml top --corner slow_cold --at vdd=5.0 --at tlogic=0,200u --samples 0 --out $(RUNS_OUT)/ramps_logic -j $(RUNS_JOBS)
+	@for log in $(RUNS_OUT)/ramps/spec/top/*/run.log $(RUNS_OUT)/ramps_logic/spec/top/*/run.log; do \
+	  awk -v run=$$(basename $$(dirname $$log)) '$$2 == "=" && $$1 ~ /^($(RAMP_FIGURES))$$/ { line = line " " $$1 "=" $$3 } \
+	    /^error:/ { line = line " " $$0 } END { print run ":" line }' $$log; \
+	done | tee $(RUNS_OUT)/ramps.txt
+
+crossings: all
+	-$(SIGNOFF) sim runs/crossings.toml untrimmed stability short swing por --corner $(CROSSINGS) --samples 0 --out $(RUNS_OUT)/crossings -j $(RUNS_JOBS)
+	-$(SIGNOFF) sim runs/crossings.toml swing --corner slow_hot_high_supply,fast_cold_high_supply,fast_passives_high --at vdd=5.0 --samples 0 --out $(RUNS_OUT)/crossings_swing -j $(RUNS_JOBS)
+	@for log in $(RUNS_OUT)/crossings/spec/*/*/run.log $(RUNS_OUT)/crossings_swing/spec/*/*/run.log; do \
+	  awk -v run=$$(basename $$(dirname $$(dirname $$log)))/$$(basename $$(dirname $$log)) '/^[A-Za-z_][A-Za-z0-9_]* *= *[-0-9.]/ { sub(/ *= */, "="); line = line " " $$1 } \
+	    /^error:/ { line = line " " $$0 } END { print run ":" line }' $$log; \
+	done | tee $(RUNS_OUT)/crossings.txt

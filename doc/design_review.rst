@@ -38,14 +38,14 @@ First round
      - serious
      - The logic leaves reset only when replica tails of both pairs are in saturation; the offset
        is budgeted at 3 mV at OUT from 2.7 to 5.0 V.
-     - make ramps (not run yet), supply_rise
+     - make ramps (Recorded runs), supply_rise
    * - R4
      - With VLOGIC late, a threshold detector releases the logic near 0.9 V, where a
        cross-coupled shifter cannot flip; 1.71 V against 5.0 V at ss and -20 C is the worst pair.
      - serious
      - Release needs the static VLOGIC flag; shifters sized for 1.71 V against 5.0 V with 2x
        margin.
-     - shifters, por (vlogic_trip_v), make ramps (not run yet)
+     - shifters, por (vlogic_trip_v), make ramps (Recorded runs)
    * - R5
      - S_fb at OUT made the gain and distortion follow the signal through the switch's
        body-effected on-resistance (gain near 11 at slow_cold).

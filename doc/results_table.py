@@ -57,7 +57,8 @@ def holds_extracted_stage(spec_dir, bench):
 
 
 def number(text):
-    return f"{float(text):.4g}"
+    # four significant digits, trailing zeros kept: -60.0045 dBc is -60.00, not -60
+    return f"{float(text):#.4g}".rstrip(".")
 
 
 def main(config, spec_dir):
@@ -92,7 +93,7 @@ def main(config, spec_dir):
         spread = ""
         if samples[name]:
             figures = sorted(float(value) for value in samples[name])
-            spread = number(figures[0]) if len(figures) == 1 else f"{figures[0]:.4g} to {figures[-1]:.4g}"
+            spread = number(figures[0]) if len(figures) == 1 else f"{number(figures[0])} to {number(figures[-1])}"
         print(f"| {row['about']} | {limit_text(row)} | " + " | ".join(corners) + f" | {spread} | {state} |")
 
 

@@ -123,6 +123,14 @@ trapezoidal integration at a 0.2 to 0.5 ns step gave wrong decisions near the th
 now feeds both inputs through 1 kohm and 1 pF and runs with Gear integration; the systematic offset
 is under 0.1 mV.
 
+**On a 1 ms ramp at fast_hot the logic left reset at 2.12 V** (make ramps, output stage extracted).
+The bench raises IBIAS with VDDA, so the bias was 4.2 uA there. The POR's sense device trips where
+its current meets a copy of IBIAS, so its trip falls with the bias, and the tails' flag compares
+currents that both scale with it. The search ran at under half the supply and bias and ended at code
+32 against 30, 6.66 mV at 5.0 V against 1.41 mV. With IBIAS at 10 uA from 20 us the same ramp
+released at 2.71 V and ended at code 30. Not mended yet: the POR needs a trip that does not follow
+IBIAS, or the IBIAS pin a stated condition at power-up.
+
 **An SR latch on the latch nodes loads them by its own state.** Each latch node now drives one
 inverter of equal size, and the NOR latch sits behind them.
 

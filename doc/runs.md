@@ -1,0 +1,237 @@
+# Recorded runs
+
+These runs are made once and recorded here rather than run in CI. All of them were made on
+2026-12-25 with the cells, benches and layout of this change. Every figure below comes from
+transistors, with the output stage simulated from its extracted layout (capacitance only) and the
+other blocks from their schematics with estimated wire loads. Each table names the run that made
+its figures, by the label that `signoff sim` gives it.
+
+## CPU budget
+
+The plan's budget is the CPU time of one whole-circuit run on one thread, under 2 minutes, and the
+wall time of CI under 30 minutes on 8 cores.
+
+| Run | Figure | Budget |
+|---|---|---|
+| `signoff sim signoff/errand_stim.toml top --corner typical --samples 0`, timed by `/usr/bin/time` | 54.5 s user and 1.7 s sys, 56 s of wall time | 2 minutes |
+| `bash .ci/run` in a clean clone with an empty HOME | CI_WALL | 30 minutes |
+
+## Ramps
+
+### What was run
+
+`make ramps` runs the whole-circuit bench top six times. The bench's `tramp` sets the time VDDA
+takes to rise, and VMID and IBIAS rise with it. VLOGIC rises over its own 20 us, starting `tlogic`
+after VDDA, and CLK starts half a cycle after VLOGIC is up, as it would from a host on VLOGIC. The
+input step, the measure windows and the end of the run follow from whichever supply is up last.
+With the defaults the bench prints every figure it printed before these parameters, to the last
+digit, at typical, slow_cold and fast_hot. It now also prints VDDA when DONE rises
+(done_supply_v), VDDA when the logic's reset input rises (reset_release_supply_v) and the peak of
+DONE up to 100 ns before its edge (done_before_release_v).
+
+The two slow ramps take 1 ms at slow_cold and at fast_hot. The late VLOGIC run is at slow_cold with
+VDDA at 5.0 V instead of at typical, because Design review, First round, case R4 names VLOGIC at
+1.71 V against VDDA at 5.0 V with ss devices at -20 C as the worst pair for a late logic supply,
+and slow_cold holds VLOGIC at 1.71 V. Each of the three runs has a reference run at the same corner
+and supply with the bench's own 20 us ramp and VLOGIC on time, and its trim code is compared with
+that one.
+
+The command, as run, was
+
+```
+make ramps
+```
+
+which runs
+
+```
+signoff sim runs/ramps.toml top --corner slow_cold,fast_hot --at tramp=20u,1m --samples 0 --out build/runs/ramps -j 4
+signoff sim runs/ramps.toml top --corner slow_cold --at vdd=5.0 --at tlogic=0,200u --samples 0 --out build/runs/ramps_logic -j 4
+```
+
+and took 6 min 55 s on 4 cores, beside the crossings on the other four. The run times in the
+table are wall times on that loaded machine, from the run folders' file times.
+
+### Figures
+
+All figures are from `make ramps` on 2026-12-25, output stage extracted.
+
+| Run | VDDA ramp | VLOGIC | cal_time_us | offset_mv | code | pre_release_peak_mv | done_before_release_v | reset_release_supply_v | done_supply_v | Run time |
+|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold_tramp_20u (reference) | 20 us | on time | 49.50 | 2.052 | 32 | 4.318 | 0.386 | 2.707 | 3.000 | 79 s |
+| slow_cold_tramp_1m | 1 ms | on time | -52.50 | 0.786 | 33 | 0.140 | 0.382 | 2.693 | 2.842 | 5 min 12 s |
+| fast_hot_tramp_20u (reference) | 20 us | on time | 57.50 | 1.412 | 30 | 2.072 | 0.125 | 3.231 | 5.000 | 72 s |
+| fast_hot_tramp_1m | 1 ms | on time | -125.50 | 6.658 | 32 | 0.105 | 0.122 | 2.124 | 2.372 | 5 min 21 s |
+| slow_cold_tlogic_0.0_vdd_5.0 (reference) | 20 us | on time | 57.50 | 2.140 | 32 | 5.945 | 0.381 | 4.077 | 5.000 | 82 s |
+| slow_cold_tlogic_200u_vdd_5.0 | 20 us | 200 us late | 257.50 | 2.140 | 32 | 5.942 | 0.381 | 4.999 | 4.999 | 90 s |
+
+A negative cal_time_us means that DONE rose before the supply's source reached 3.0 V. The peak of
+DONE before release comes in every run while VLOGIC itself is still rising, at 0.2 to 0.65 V,
+too low a supply for the kit's buffer that drives DONE to hold its output at ground.
+
+### Checks
+
+Each check is judged here from the figures above. For the two 1 ms runs `signoff sim` gave no row
+verdict on cal_time and pre_release_peak, since it reads a negative time and a peak under 0.2 mV as
+likely sign or unit errors.
+
+| Run | Offset 10 mV or less | Calibrated within 100 us of 3.0 V | Code within one of the reference | Pre-release peak 20 mV or less | DONE under 0.5 V until release | Result |
+|---|---|---|---|---|---|---|
+| slow_cold_tramp_1m | met, 0.786 mV | met, DONE 52.5 us before 3.0 V | met, 33 against 32 | met, 0.140 mV | met, 0.382 V | passed |
+| fast_hot_tramp_1m | met, 6.658 mV | met, DONE 125.5 us before 3.0 V | missed, 32 against 30 | met, 0.105 mV | met, 0.122 V | failed |
+| slow_cold_tlogic_200u_vdd_5.0 | met, 2.140 mV | missed, 257.5 us | met, 32 against 32 | met, 5.942 mV | met, 0.381 V | failed |
+
+### Misses
+
+**fast_hot with a 1 ms ramp ends at code 32 against 30.** The logic's reset input rose at VDDA =
+2.12 V, below the 2.4 to 2.9 V that the specification asks of the power-on reset, and DONE rose at
+2.37 V. IBIAS rises with VDDA in this bench, so it was 4.2 uA when the reset ended. The reset
+detector's sink is a copy of that bias, and the amplifier was calibrated at less than half its
+bias current and at less than half its final supply. The offset then read 6.66 mV at 5.0 V, inside
+the 10 mV limit but far from the 1.41 mV of the reference run, and outside the plan's 3 mV budget
+for the offset's change with the supply. A scratch run of a copy of the bench with IBIAS at its
+full 10 uA from 20 us (on the schematic before the stage was drawn, and not part of `make ramps`)
+released at 2.71 V, ended at code 30 and read 1.53 mV, which points at the bias current and not at
+the ramp's speed. This stays open in `signoff/pending` as `ramp_bias`.
+At slow_cold the 1 ms ramp released at 2.69 V, where IBIAS had reached 9.0 uA, and ended one code
+away from its reference.
+
+**With VLOGIC 200 us late, DONE came 257.5 us after VDDA reached 3.0 V.** The logic is held in
+reset until the VLOGIC flag trips, as Design review, Second round, case S2 asks. VLOGIC reached
+1.71 V at 220 us and DONE rose 49.5 us later, the same 49.5 us as in the reference run, with the
+same code and an offset within 0.2 uV of it. The row cannot be met when VLOGIC arrives this late,
+so the figure says that the specification's 100 us holds only from the later of the two supplies.
+
+### Not run
+
+The ramps were not run over the mismatch set, at typical, or with a 1 ms ramp and a late VLOGIC
+together.
+
+## Crossings
+
+### What was run
+
+`make crossings` runs the shortest bench of each block once at each crossing of the
+specification's ranges. For the temperature crossings the resistors, capacitors and VLOGIC stay
+those of the process's own corner (slow_cold for ss, fast_hot for ff). For the crossings of the
+passives against the transistors the temperature and supply are those of the process's own corner.
+
+| Crossing | Process | VDDA | Temperature | Resistors and capacitors | VLOGIC |
+|---|---|---|---|---|---|
+| slow_hot_low_supply | ss | 3.0 V | 85 C | high | 1.71 V |
+| slow_hot_high_supply | ss | 5.0 V | 85 C | high | 1.71 V |
+| fast_cold_low_supply | ff | 3.0 V | -20 C | low | 1.89 V |
+| fast_cold_high_supply | ff | 5.0 V | -20 C | low | 1.89 V |
+| fast_passives_high | ff | 5.0 V | 85 C | high | 1.89 V |
+| slow_passives_low | ss | 3.0 V | -20 C | low | 1.71 V |
+
+The swing rows hold at 3.0 V, so the swing bench runs at 3.0 V at every crossing, those at 5.0 V
+included. The second command adds swing at 5.0 V for information. The command, as run, was
+
+```
+make crossings
+```
+
+which runs
+
+```
+signoff sim runs/crossings.toml untrimmed stability short swing por --corner slow_hot_low_supply,slow_hot_high_supply,fast_cold_low_supply,fast_cold_high_supply,fast_passives_high,slow_passives_low --samples 0 --out build/runs/crossings -j 4
+signoff sim runs/crossings.toml swing --corner slow_hot_high_supply,fast_cold_high_supply,fast_passives_high --at vdd=5.0 --samples 0 --out build/runs/crossings_swing -j 4
+```
+
+and took 2 min 53 s on 4 cores.
+
+### Untrimmed
+
+Figures from `make crossings` on 2026-12-25, runs untrimmed at each crossing, output stage extracted. The
+zero crossing is judged against 31.5 +/- 2 codes, the range given for finding R2 in the Review
+table. No row bounds the trim range, which is the offset at OUT at codes 0 and 63.
+
+| Crossing | zero_code | Judged | trim_step_mv | offset_mv (code 32) | offset_code0_mv | offset_code63_mv |
+|---|---|---|---|---|---|---|
+| slow_hot_low_supply | 30.79 | met | 4.356 | 5.109 | -134.1 | 140.3 |
+| slow_hot_high_supply | 31.06 | met | 4.211 | 3.902 | -130.8 | 134.5 |
+| fast_cold_low_supply | 31.91 | met | 3.046 | 0.272 | -97.16 | 94.74 |
+| fast_cold_high_supply | 31.89 | met | 2.930 | 0.310 | -93.44 | 91.15 |
+| fast_passives_high | 30.37 | met | 4.190 | 6.802 | -127.2 | 136.8 |
+| slow_passives_low | 32.73 | met | 3.062 | -2.232 | -100.2 | 92.77 |
+
+The narrowest trim range, -93.4 to 91.2 mV at fast_cold_high_supply, is about four times the
+23.92 mV sigma of the untrimmed offset over the 20-run mismatch set at typical, given in the
+Results table of Errand-Stim.
+
+### Stability
+
+Figures from `make crossings` on 2026-12-25, runs stability at each crossing, output stage extracted.
+Every loop that the bench prints is shown, in degrees of phase margin against the 45 degrees of the
+rows. The combined loop has no row of its own and is judged against the same 45 degrees.
+
+| Crossing | Outer | PMOS side | NMOS side | Combined | Tail replica | Source limiter | Sink limiter | Judged |
+|---|---|---|---|---|---|---|---|---|
+| slow_hot_low_supply | 78.74 | 65.38 | 65.04 | 75.49 | 85.18 | 89.58 | 62.08 | met |
+| slow_hot_high_supply | 78.26 | 70.07 | 69.04 | 81.30 | 85.37 | 91.67 | 56.09 | met |
+| fast_cold_low_supply | 77.85 | 61.10 | 62.99 | 71.52 | 84.01 | 89.16 | 60.08 | met |
+| fast_cold_high_supply | 77.57 | 66.66 | 68.21 | 78.85 | 83.90 | 85.52 | 53.58 | met |
+| fast_passives_high | 78.36 | 72.99 | 71.79 | 84.35 | 85.14 | 80.45 | 53.96 | met |
+| slow_passives_low | 78.01 | 59.65 | 61.84 | 69.62 | 84.17 | 88.14 | 58.67 | met |
+
+### Short circuit
+
+Figures from `make crossings` on 2026-12-25, runs short at each crossing, output stage extracted, judged
+against the rows' 3 to 8 mA. The settled current's ripple was 0.000001 mA or less in every run.
+
+| Crossing | source_ma | sink_ma | Judged |
+|---|---|---|---|
+| slow_hot_low_supply | 5.469 | 5.526 | met |
+| slow_hot_high_supply | 3.637 | 6.006 | met |
+| fast_cold_low_supply | 5.177 | 5.443 | met |
+| fast_cold_high_supply | 4.616 | 5.764 | met |
+| fast_passives_high | 4.617 | 5.306 | met |
+| slow_passives_low | 5.502 | 6.062 | met |
+
+The source current at slow_hot_high_supply, 3.64 mA, is the closest of all to a limit.
+
+### Swing
+
+Figures from `make crossings` on 2026-12-25, runs swing at each crossing, output stage extracted. The rows
+ask for 0.3 V or less at 3.0 V. The crossings at 5.0 V run at 3.0 V under those rows, so their
+figures repeat those of the same process and temperature at 3.0 V.
+
+| Crossing | Supply | high_drop_v | low_drop_v | Judged |
+|---|---|---|---|---|
+| slow_hot_low_supply | 3.0 V | 0.061 | 0.059 | met |
+| fast_cold_low_supply | 3.0 V | 0.049 | 0.048 | met |
+| fast_passives_high | 3.0 V | 0.058 | 0.058 | met |
+| slow_passives_low | 3.0 V | 0.052 | 0.049 | met |
+| slow_hot_high_supply | 5.0 V | 0.166 | 0.103 | no row |
+| fast_cold_high_supply | 5.0 V | 0.154 | 0.230 | no row |
+| fast_passives_high | 5.0 V | 0.135 | 0.177 | no row |
+
+At 5.0 V the output comes within 0.23 V of ground at ff and -20 C, the closest to the 0.3 V that
+the Ports table of Errand-Stim gives for OUT. No row holds the swing at 5.0 V. With the schematic's
+estimated wire loads the same run read 0.309 V, and Design notes, Output stage and current limiter,
+describes the cause, the sink limiter engaging near ground at 5.0 V.
+
+### Power-on reset
+
+Figures from `make crossings` on 2026-12-25, runs por at each crossing, on the schematic (the POR bench holds no output stage), judged
+against the rows' 2.4 to 2.9 V for the release and 1.0 to 1.71 V for the VLOGIC flag.
+
+| Crossing | release_v | retrip_v | hysteresis_v | vlogic_trip_v | ready_without_bias_v | current_ua | Judged |
+|---|---|---|---|---|---|---|---|
+| slow_hot_low_supply | 2.830 | 2.566 | 0.264 | 1.364 | 0.063 | 14.33 | met |
+| slow_hot_high_supply | 2.842 | 2.560 | 0.281 | 1.409 | 0.072 | 15.81 | met |
+| fast_cold_low_supply | 2.508 | 2.257 | 0.251 | 1.260 | 0.108 | 14.59 | met |
+| fast_cold_high_supply | 2.505 | 2.249 | 0.256 | 1.274 | 0.116 | 16.22 | met |
+| fast_passives_high | 2.730 | 2.411 | 0.319 | 1.272 | 0.041 | 15.66 | met |
+| slow_passives_low | 2.583 | 2.369 | 0.214 | 1.355 | 0.147 | 14.42 | met |
+
+The release at slow_hot_low_supply, 2.83 V, and at fast_cold_high_supply, 2.51 V, agree with the
+figures known before these runs. This bench holds IBIAS at 10 uA from the start, unlike the top
+bench, so it does not show the low release of the 1 ms ramp at fast_hot under Ramps.
+
+### Result
+
+No figure missed a row at any crossing, and no figure went beyond a stated range. The crossings
+were run once each, without the mismatch set, and the top, closed_loop, zout, thd, shifters and
+supply_rise benches were not run at them.
