@@ -437,7 +437,7 @@ proc resistor {inst gen w l x y} {
     set cx [expr {($x1 + $x2) / 2.0}]
     set cy [expr {($y1 + $y2) / 2.0}]
     set head [expr {$l / 2.0 + 1.0}]
-    return [list $cx [expr {$cy - $head}] [expr {$cy + $head}] $y2]
+    return [list $cx [expr {$cy - $head}] [expr {$cy + $head}]]
 }
 
 set channel_middle [expr {($channel_y1 + $p_ring_y1) / 2.0}]
@@ -476,7 +476,6 @@ foreach {inst from to} {zero_p pg miller_p zero_n ng miller_n} {
 lassign [resistor tap sky130_fd_pr__res_high_po_2p85 2.85 1 $r_x [expr {[track_y fb] + 1.0}]] cx bottom top
 head_to_track $cx $top fb 0
 head_to_track $cx $bottom out 1.9
-set r_end [expr {$r_x + 5.0}]
 
 # ---------------------------------------------------------------------------------------------
 # Miller capacitors: two arrays of four MIM units under the NMOS row. The generator joins the
