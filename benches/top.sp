@@ -56,12 +56,11 @@ clead out vmid 100p
 * Constants for the measures: the control block cannot read parameters
 vconst_t3v const_t3v 0 {t3v}
 vconst_half_logic const_half_logic 0 {vlogic/2}
-vconst_half_supply const_half_supply 0 {vdd/2}
 
 * Save
-.save v(const_t3v) v(const_half_logic) v(const_half_supply) v(vdda) v(vmid) v(out) v(inp) v(done) v(xdut.vm) i(vvdda) i(velectrode_sense)
+.save v(const_t3v) v(const_half_logic) v(vdda) v(vmid) v(out) v(inp) v(done) v(xdut.vm) i(vvdda) i(velectrode_sense)
 + v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
-+ v(xdut.rel) v(xdut.cclk) v(xdut.ready) v(xdut.en) v(xdut.rst_l)
++ v(xdut.rel) v(xdut.cclk) v(xdut.en) v(xdut.rst_l)
 
 * Control
 .control
@@ -71,7 +70,6 @@ tran 5n {$stop}u 0 200n
 
 * release
 meas tran t3v find v(const_t3v) at=1e-6
-meas tran vh find v(const_half_supply) at=1e-6
 meas tran t_done when v(done)=v(const_half_logic) rise=1
 if t_done < 1e-6
   echo error: DONE never rose
@@ -82,12 +80,7 @@ echo cal_time_us = $&cal_time
 meas tran done_supply find v(vdda) at=$&t_done
 echo done_supply_v = $&done_supply
 
-* supply at which the logic leaves reset (POR and ready flags)
-* ready is read against half of {vdd}, which VDDA may not have reached yet on a slow ramp; the
-* logic's own reset input, on VLOGIC, gives the moment there.
-meas tran t_ready when v(xdut.ready)=v(const_half_supply) rise=1
-meas tran ready_v find v(vdda) at=$&t_ready
-echo ready_supply_v = $&ready_v
+* supply at which the logic leaves reset (POR and ready flags), read at the logic's reset input
 meas tran t_reset_release when v(xdut.rst_l)=v(const_half_logic) rise=1
 meas tran reset_release_supply find v(vdda) at=$&t_reset_release
 echo reset_release_supply_v = $&reset_release_supply
