@@ -14,7 +14,7 @@ as the README's table, on transistors with the output stage extracted, unless an
 | R6 output devices too small for the short | short and swing at three corners; top iq_ma over the 20-run set; stability | short 4.50 to 6.18 mA; swing drops under 0.07 V; iq 0.21 to 0.32 mA over the set; local loops 64 to 67 degrees |
 | R7 release kick | top: release_peak_mv, release_charge_nc and pre_release_peak_mv, from the enable edge, at three corners and over the 20-run set | release peak 11.7, 8.5 and 16.4 mV at typical, slow_cold and fast_hot, 16.4 mV worst over the set, against 20 mV; charge 0.061 nC worst; peak before the enable edge 4.3 mV worst |
 | R8 local loops unmeasurable | stability: pm_pside_deg and pm_nside_deg with the other gate held, combined loop, crossovers | 64.2 to 66.9 degrees at 3.0 to 3.5 MHz; combined loop 75 to 77 degrees |
-| R9 CPU time | one top run's CPU time; the whole CI run's wall time | 56 s of CPU time for a top run at typical on one thread (Recorded runs, CPU budget), against 2 minutes; 9 min 13 s of wall time for the whole CI run in a clean clone on 8 cores, against 30 minutes |
+| R9 CPU time | one top run's CPU time; the whole CI run's wall time | 56 s of CPU time for a top run at typical on one thread (Recorded runs, CPU budget), against 2 minutes; 8 min 4 s of wall time for the whole CI run in a clean clone on 8 cores, against 30 minutes |
 | R10 cal_time at slow_cold | top at slow_cold: cal_time_us from the source's own ramp | 49.5 us at slow_cold |
 
 The second review's cases are covered as follows. S1 (offset against a rising supply): the
