@@ -131,7 +131,7 @@ signoff/errand_stim.toml`, `cells.spice` holds the stage as one flat subcircuit,
 X0 net_201_655_34_255 net_203_655_11_085 vss sky130_fd_pr__res_high_po_0p69 l=21.17
 ```
 
-with 281 devices (one a finger) and 168 capacitors, and no `ota_n`, `ota_p` or `current_limit`
+with 281 devices (one for each finger) and 168 capacitors, and no `ota_n`, `ota_p` or `current_limit`
 subcircuit. The POR and shifter benches do not hold the stage.
 
 ## Ports
