@@ -122,7 +122,7 @@ Review of the first cut
 -----------------------
 
 The first complete circuit was reviewed by reading its cells and benches and by scratch runs of the
-benches at typical. These cases came out of it.
+benches at typical, on the schematic. These cases came out of it; the figures are from those runs.
 
 .. list-table::
    :header-rows: 1
@@ -143,8 +143,9 @@ benches at typical. These cases came out of it.
      - top (release_peak_mv, release_charge_nc, pre_release_peak_mv)
    * - C2
      - The preamplifier's tail-replica loop (branch node, follower, ngate, tail units, replica
-       tail) crossed 0 dB at 59 MHz with -160 degrees of phase. The transient benches damp
-       ringing at such frequencies, so none showed it.
+       tail) had 22 degrees of phase margin at a 46 MHz crossover (stability, Blackman injection
+       at the branch node, typical, schematic). The transient benches damp ringing at such
+       frequencies, so none showed it.
      - serious
      - A 1 pF capacitor on the branch node makes it the loop's dominant pole.
      - stability (pm_tail_replica_deg)

@@ -100,8 +100,9 @@ at code 31.06 and the whole circuit ends at code 31.
 The plot is made by `make plots` (`doc/plot_calibration.py`) from the run of `signoff sim
 signoff/errand_stim.toml top --corner typical` on 2026-12-25, on transistors with the output stage
 extracted. It shows VM clamped to VMID while each bit is set, integrating the residual for four
-cycles, and the comparator clock in the last of them. After release OUT sits within a millivolt of
-VMID until the 20 mV input step at 90 us.
+cycles, and the comparator clock in the last of them. At the enable edge OUT dips by 11.7 mV (the
+release peak in the table), is back within 1.6 mV of VMID when DONE rises and within 0.22 mV
+from 72 us until the 20 mV input step at 90 us.
 
 ## Layout
 
