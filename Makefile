@@ -12,7 +12,7 @@ LAYOUT := build/layout/output_stage.mag
 MAGIC  ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all top test plots clean
+.PHONY: all top test unit plots datasheet clean
 
 all: $(COSIM) $(BUF) $(LAYOUT)
 
@@ -39,16 +39,28 @@ $(LAYOUT): layout/output_stage.tcl
 top: all
 	$(SIGNOFF) sim signoff/errand_stim.toml top --corner typical --samples 0
 
-test: all
+# Short tests of the project's own measurement and report scripts, then sign-off
+test: all unit
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+
+unit:
+	python3 -m unittest discover -s tests -p 'test_*.py'
 
 # Committed plots: the calibration from the top bench at typical (needs matplotlib), and the drawn
 # stage through KLayout's Python module
 plots: all
 	$(SIGNOFF) sim signoff/errand_stim.toml top --corner typical --samples 0
+	$(SIGNOFF) sim signoff/errand_stim.toml closed_loop zout short --corner typical --samples 0 --out build/plots -j 2
 	python3 -m venv build/venv && build/venv/bin/pip install -q matplotlib numpy
 	build/venv/bin/python doc/plot_calibration.py build/signoff/errand_stim.sim.top/spec/top/typical doc/calibration_typical.png
+	@set -e; for bench in closed_loop zout short; do \
+	  build/venv/bin/python doc/plot_curves.py $$bench build/plots/spec/$$bench/typical doc/$$bench.png; done
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/output_stage.gds $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/layout_output_stage.png
+
+# Datasheet from the last full sign-off run (make test), and the README's table from the same reader
+datasheet:
+	python3 doc/datasheet.py signoff/errand_stim.toml build/signoff/errand_stim signoff/output_stage.toml build/signoff/output_stage doc/datasheet.md
+	python3 doc/results_table.py signoff/errand_stim.toml build/signoff/errand_stim/spec > build/results_table.md
 
 clean:
 	rm -rf build
@@ -77,3 +89,23 @@ crossings: all
 	  awk -v run=$$(basename $$(dirname $$(dirname $$log)))/$$(basename $$(dirname $$log)) '/^[A-Za-z_][A-Za-z0-9_]* *= *[-0-9.]/ { sub(/ *= */, "="); line = line " " $$1 } \
 	    /^error:/ { line = line " " $$0 } END { print run ":" line }' $$log; \
 	done | tee $(RUNS_OUT)/crossings.txt
+
+# Model records (doc/runs.md), not run in CI: the final code over an offset sweep, and settling
+RECORDS ?= build/records
+MODEL := model/errand_stim_rnm.sv rtl/sar_cal.sv
+
+.PHONY: model-sweep model-settle
+
+model-sweep:
+	mkdir -p $(RECORDS)
+	iverilog -g2012 -s errand_stim_sweep_tb -o $(RECORDS)/model_sweep.vvp model/sweep_tb.sv $(MODEL)
+	vvp -n $(RECORDS)/model_sweep.vvp > $(RECORDS)/model_sweep.txt || { cat $(RECORDS)/model_sweep.txt; exit 1; }
+	grep -q '^rows ' $(RECORDS)/model_sweep.txt || { cat $(RECORDS)/model_sweep.txt; exit 1; }
+	cat $(RECORDS)/model_sweep.txt
+
+model-settle:
+	mkdir -p $(RECORDS)
+	iverilog -g2012 -s errand_stim_settle_tb -o $(RECORDS)/model_settle.vvp model/settle_tb.sv $(MODEL)
+	vvp -n $(RECORDS)/model_settle.vvp > $(RECORDS)/model_settle.txt || { cat $(RECORDS)/model_settle.txt; exit 1; }
+	grep -q '^step_peak_current_ma = ' $(RECORDS)/model_settle.txt || { cat $(RECORDS)/model_settle.txt; exit 1; }
+	cat $(RECORDS)/model_settle.txt

@@ -83,5 +83,10 @@ end
 let bw_khz=bw/1e3
 echo gain_db = $&gain_lf
 echo bw_khz = $&bw_khz
+
+* Curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata closed_loop_gain.txt gain
 .endc
 .end

@@ -85,5 +85,10 @@ echo source_ma = $&source_ma
 echo sink_ma = $&sink_ma
 echo source_ripple_ma = $&source_ripple_ma
 echo sink_ripple_ma = $&sink_ripple_ma
+
+* Curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata short_current.txt source_current sink_current
 .endc
 .end

@@ -58,5 +58,10 @@ echo zout_ohm = $&z_100k
 let z_1k = -1
 meas ac z_1k find zmag at=1k
 echo zout_1khz_ohm = $&z_1k
+
+* Curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata zout.txt zmag
 .endc
 .end

@@ -1,28 +1,115 @@
 #!/usr/bin/env python3
-"""Print the README's results table from a signoff run's spec/values.csv and spec/table.md.
-
-A row whose bench simulated the output stage from its extraction says so: the run folders'
-netlists are read for the flat, extracted output_stage subcircuit.
-"""
+"""Sign-off report reader shared by the README's results table and the datasheet; run alone, it prints the table."""
 import csv
+import hashlib
+import json
+import re
 import sys
 import tomllib
-from collections import defaultdict
+from dataclasses import dataclass, field
 from pathlib import Path
 
-CORNERS = ["typical", "slow_cold", "fast_hot"]
+# Benches that judge something other than the IP's netlists
+OWN_SOURCES = {"model": "model against the whole circuit", "sar_bench": "logic simulation", "sar_reset": "logic simulation", "sar_flow": "routed logic"}
+
+# Where a row's figures came from, as the datasheet and the README say it
+SOURCE_WORDS = {
+    "schematic": "schematic",
+    "stage": "schematic, output stage extracted",
+    "layout": "extracted layout",
+}
+README_PHRASES = {
+    "schematic": "on the schematic",
+    "stage": "with the output stage extracted",
+    "layout": "on the extracted layout",
+}
+
+STRETCH_NOTE = re.compile(r"^stretch row (?P<name>\w+), (?P<verdict>[a-z ]+?)(?: on the [a-z ]+)?: ")
+PLAIN_WHERE = re.compile(r"^(?P<corner>\w+)(?P<at>(?: \w+=\S+)*)$")
+SAMPLE_WHERE = re.compile(r"^(?P<corner>\w+)(?: \w+=\S+)* sample (?P<index>\d+)$")
+STATISTIC_WHERE = re.compile(r"^(?P<corner>\w+), (?P<statistic>[\w/]+) of (?P<count>\d+) samples$")
 
 
-def load_rows(config):
-    rows = []
-    data = tomllib.loads(Path(config).read_text())
-    for include in [data.get("include")] if isinstance(data.get("include"), str) else data.get("include", []):
-        rows += tomllib.loads(Path(include).read_text()).get("spec", [])
-    return rows + data.get("spec", [])
+class ReportError(Exception):
+    pass
 
 
-def limit_text(row):
-    unit = row.get("unit", "")
+@dataclass
+class Row:
+    name: str
+    about: str
+    figure: str
+    unit: str
+    limit: str
+    bound: str
+    stretch: bool
+    values: list = field(default_factory=list)  # (corner, where, value) at the corners
+    samples: list = field(default_factory=list)
+    statistic: tuple = None  # (name, count, value)
+    netlists: set = field(default_factory=set)
+    verdict: str = "not measured"
+    pending: str = ""
+    source: str = None
+
+    @property
+    def bench(self):
+        return self.figure.split(".")[0]
+
+    @property
+    def measured(self):
+        return bool(self.values or self.samples or self.statistic)
+
+    def at_corner(self, corner):
+        return [value for name, _, value in self.values if name == corner]
+
+    def source_words(self):
+        return SOURCE_WORDS.get(self.source, self.source) if self.measured else ""
+
+
+@dataclass
+class Report:
+    config: str
+    folder: Path
+    name: str
+    version: str
+    verdict: str
+    digest: str
+    corners: list
+    rows: list
+    checks: dict
+
+    def row(self, name):
+        for row in self.rows:
+            if row.name == name:
+                return row
+        raise ReportError(f"{self.name} has no row {name}")
+
+    def figure(self, figure, corner):
+        """A bench's figure at a corner: from a row that holds it, else from the run's log; None
+        when the report holds no run of it."""
+        for row in self.rows:
+            if row.figure == figure:
+                plain = [value for name, where, value in row.values if name == corner and where == corner]
+                if plain:
+                    return plain[0]
+        bench, _, key = figure.partition(".")
+        folder = self.folder / "spec" / bench / corner
+        if not folder.is_dir():
+            return None
+        # a deck's run writes run.log, a command bench's command.log
+        log = folder / "run.log"
+        if not log.is_file() and (folder / "command.log").is_file():
+            log = folder / "command.log"
+        return log_figure(log, key)
+
+
+def number(value):
+    # four significant digits, trailing zeros kept: -60.0045 dBc is -60.00, not -60
+    return f"{float(value):#.4g}".rstrip(".")
+
+
+def limit_text(row, with_unit=True):
+    unit = row.get("unit", "") if with_unit else ""
     if "min" in row and "max" in row:
         return f"{row['min']} to {row['max']} {unit}".strip()
     if "min" in row:
@@ -32,69 +119,219 @@ def limit_text(row):
     return "reported"
 
 
-def holds_extracted_stage(spec_dir, bench):
-    """True if every run of the bench simulated the extracted output stage, False if none held
-    the stage; a mix, or a run folder with no netlist, is an error."""
+def read_float(text, where):
+    try:
+        return float(text)
+    except (TypeError, ValueError):
+        raise ReportError(f"{where}: not a number: {text!r}") from None
+
+
+def log_figure(log, key):
+    """The last value that a run's log prints as 'key = number', or None if it prints none."""
+    if not log.is_file():
+        raise ReportError(f"run folder without its log: {log}")
+    found = None
+    for count, line in enumerate(log.read_text(errors="replace").splitlines(), 1):
+        match = re.match(rf"^{re.escape(key)} = (.*)$", line)
+        if match:
+            found = read_float(match.group(1).strip(), f"{log} line {count}")
+    return found
+
+
+def load_config(config):
+    path = Path(config)
+    if not path.is_file():
+        raise ReportError(f"no configuration {config}")
+    data = tomllib.loads(path.read_text())
+    includes = data.get("include", [])
+    parts = [tomllib.loads(Path(include).read_text()) for include in ([includes] if isinstance(includes, str) else includes)]
+    parts.append(data)
+    corners = [corner for part in parts for corner in part.get("corner", [])]
+    rows = [row for part in parts for row in part.get("spec", [])]
+    return data.get("name", path.stem), corners, rows
+
+
+def stage_form(netlist):
+    """How a run's netlist holds the output stage: extracted, schematic or none."""
+    lines = Path(netlist).read_text().splitlines()
+    starts = [k for k, line in enumerate(lines) if line.split()[:2] == [".subckt", "output_stage"]]
+    if not starts:
+        return "none"
+    if starts[0] > 0 and "extracted by Magic" in lines[starts[0] - 1]:
+        return "extracted"
+    return "schematic"
+
+
+def bench_source(spec_dir, bench):
+    """schematic or stage (output stage extracted) for a bench whose runs share one form."""
     netlists = sorted(Path(spec_dir, bench).glob("*/cells.spice"))
     if not netlists:
-        raise SystemExit(f"no run folder with a netlist for bench {bench} in {spec_dir}")
-    found = set()
-    for netlist in netlists:
-        lines = netlist.read_text().splitlines()
-        starts = [k for k, line in enumerate(lines) if line.split()[:2] == [".subckt", "output_stage"]]
-        if not starts:
-            found.add("none")
-        elif starts[0] > 0 and "extracted by Magic" in lines[starts[0] - 1]:
-            found.add("extracted")
-        else:
-            found.add("schematic")
+        raise ReportError(f"no run folder with a netlist for bench {bench} in {spec_dir}")
+    found = {stage_form(netlist) for netlist in netlists}
     if len(found) != 1:
-        raise SystemExit(f"bench {bench} holds the output stage in more than one form: {sorted(found)}")
-    form = found.pop()
-    if form == "schematic":
-        raise SystemExit(f"bench {bench} simulated the output stage's schematic, not its extraction")
-    return form == "extracted"
+        raise ReportError(f"bench {bench} holds the output stage in more than one form: {sorted(found)}")
+    return "stage" if found == {"extracted"} else "schematic"
 
 
-def number(text):
-    # four significant digits, trailing zeros kept: -60.0045 dBc is -60.00, not -60
-    return f"{float(text):#.4g}".rstrip(".")
+def read_json(path):
+    if not path.is_file():
+        raise ReportError(f"no report {path}")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path}: unreadable JSON ({error})") from None
+
+
+def section(data, key, where):
+    if not isinstance(data, dict) or key not in data:
+        raise ReportError(f"{where} has no section {key}")
+    return data[key]
+
+
+def read_values(path, rows, corners):
+    if not path.is_file():
+        raise ReportError(f"no table of values {path}")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+            raise ReportError(f"{path}: unexpected header {reader.fieldnames}")
+        for count, line in enumerate(reader, 2):
+            place = f"{path} line {count}"
+            if None in line.values() or None in line:
+                raise ReportError(f"{place}: wrong number of fields")
+            row = rows.get(line["row"])
+            if row is None:
+                raise ReportError(f"{place}: row {line['row']} is not in the configuration")
+            value = read_float(line["value"], place)
+            if line["unit"] != row.unit:
+                raise ReportError(f"{place}: unit {line['unit']!r} where the row has {row.unit!r}")
+            # "configured" is a command bench's: its figures are the project's own
+            if line["netlist"] not in ("schematic", "layout", "configured"):
+                raise ReportError(f"{place}: unknown netlist {line['netlist']!r}")
+            row.netlists.add(line["netlist"])
+
+            where = line["where"]
+            matches = [pattern.match(where) for pattern in (PLAIN_WHERE, SAMPLE_WHERE, STATISTIC_WHERE)]
+            if not any(matches):
+                raise ReportError(f"{place}: unparsed place {where!r}")
+            corner = next(match for match in matches if match)["corner"]
+            if corner not in corners:
+                raise ReportError(f"{place}: unknown corner {corner!r}")
+            if matches[0]:
+                row.values.append((corner, where, value))
+            elif matches[1]:
+                row.samples.append(value)
+            else:
+                row.statistic = (matches[2]["statistic"], int(matches[2]["count"]), value)
+
+
+def load_report(config, folder):
+    """Rows of a configuration with the figures, verdicts and sources of one sign-off run."""
+    folder = Path(folder)
+    report = read_json(folder / "report.json")
+    where = folder / "report.json"
+    name, version, verdict = (section(report, key, where) for key in ("name", "version", "verdict"))
+    figures = section(report, "figures", where)
+    checks = section(report, "checks", where)
+    spec = section(checks, "spec", f"{where} checks")
+    items = {item.get("name"): item for item in section(spec, "items", f"{where} spec") if isinstance(item, dict)}
+    notes = section(spec, "notes", f"{where} spec")
+    inputs = section(report, "inputs", where)
+
+    config_name, corner_list, specs = load_config(config)
+    if config_name != name:
+        raise ReportError(f"{where} is a run of {name}, not of {config_name}")
+    corners = [corner["name"] for corner in corner_list]
+    rows = {}
+    for spec_row in specs:
+        rows[spec_row["name"]] = Row(spec_row["name"], spec_row.get("about", spec_row["name"]), spec_row["figure"],
+                                     spec_row.get("unit", ""), limit_text(spec_row), limit_text(spec_row, False),
+                                     spec_row.get("stretch", False))
+    read_values(folder / "spec" / "values.csv", rows, corners)
+
+    stretch_verdicts = {}
+    for note in notes:
+        match = STRETCH_NOTE.match(note)
+        if match:
+            stretch_verdicts[match["name"]] = match["verdict"]
+
+    sources = {}
+    for row in rows.values():
+        figure = figures.get(f"spec.{row.name}")
+        everything = [value for _, _, value in row.values] + row.samples + ([row.statistic[2]] if row.statistic else [])
+        if row.measured and figure is None:
+            raise ReportError(f"{where} has no figure spec.{row.name}, yet its values table has the row")
+        if figure is not None and not any(abs(figure - value) <= 1e-6 * max(abs(value), 1e-9) for value in everything):
+            raise ReportError(f"{where}: figure spec.{row.name} = {figure} is none of the values table's; another run?")
+
+        if row.stretch:
+            if row.measured:
+                if row.name not in stretch_verdicts:
+                    raise ReportError(f"{where} has no note on stretch row {row.name}")
+                row.verdict = stretch_verdicts[row.name]
+        else:
+            item = items.get(row.name)
+            if item is None:
+                raise ReportError(f"{where} has no spec item {row.name}")
+            if item.get("status") == "pass":
+                if not row.measured:
+                    raise ReportError(f"{where}: row {row.name} passes with no value")
+                row.verdict = "met"
+            elif item.get("status") == "fail":
+                row.verdict = "missed" if row.measured else "not measured"
+                row.pending = item.get("pending", "")
+            else:
+                raise ReportError(f"{where}: row {row.name} has status {item.get('status')!r}")
+
+        if not row.measured:
+            continue
+        if row.bench in OWN_SOURCES:
+            row.source = OWN_SOURCES[row.bench]
+        elif row.netlists == {"layout"}:
+            row.source = "layout"
+        elif row.netlists == {"schematic"}:
+            if row.bench not in sources:
+                sources[row.bench] = bench_source(folder / "spec", row.bench)
+            row.source = sources[row.bench]
+        else:
+            raise ReportError(f"row {row.name} mixes netlists: {sorted(row.netlists)}")
+
+    digest = hashlib.sha256(json.dumps(inputs, sort_keys=True).encode()).hexdigest()[:12]
+    return Report(str(config), folder, name, version, verdict, digest, corner_list, list(rows.values()), checks)
+
+
+def spread(values):
+    if not values:
+        return ""
+    low, high = min(values), max(values)
+    return number(low) if low == high else f"{number(low)} to {number(high)}"
+
+
+def readme_table(report):
+    """The README's table: one column per corner, the mismatch set apart."""
+    corners = [corner["name"] for corner in report.corners]
+    runs = " or ".join(str(count) for count in sorted({len(row.samples) for row in report.rows if row.samples}))
+    mismatch_header = f"mismatch set ({runs} runs, typical)" if runs else "mismatch set"
+    lines = ["| Row | Limit | " + " | ".join(corners) + f" | {mismatch_header} | Status |",
+             "|---|---|" + "---|" * len(corners) + "---|---|"]
+    for row in report.rows:
+        cells = [spread(row.at_corner(corner)) for corner in corners]
+        mismatch = spread(row.samples + ([row.statistic[2]] if row.statistic else []))
+        status = row.verdict
+        if row.measured:
+            status += " " + README_PHRASES.get(row.source, f"from the {row.source}")
+        if row.stretch and row.measured:
+            status += " (stretch)"
+        lines.append(f"| {row.about} | {row.limit} | " + " | ".join(cells) + f" | {mismatch} | {status} |")
+    return lines
 
 
 def main(config, spec_dir):
-    values = defaultdict(dict)
-    samples = defaultdict(list)
-    for line in csv.DictReader(open(Path(spec_dir) / "values.csv")):
-        where = line["where"].split(" vdd=")[0]
-        if " sample " in where or "sigma" in where:
-            samples[line["row"]].append(line["value"])
-        else:
-            values[line["row"]][where] = line["value"]
-
-    status = {}
-    for line in open(Path(spec_dir) / "table.md"):
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) == 8 and cells[0] not in ("Row", "---"):
-            status[cells[0]] = cells[7]
-
-    print("| Row | Limit | typical | slow_cold | fast_hot | mismatch set (20 runs, typical) | Status |")
-    print("|---|---|---|---|---|---|---|")
-    extracted = {}
-    for row in load_rows(config):
-        name = row["name"]
-        bench = row["figure"].split(".")[0]
-        state = status.get(row["about"], "not run")
-        if Path(spec_dir, bench).is_dir():
-            if bench not in extracted:
-                extracted[bench] = holds_extracted_stage(spec_dir, bench)
-            if extracted[bench]:
-                state = state.replace("on the schematic", "with the output stage extracted")
-        corners = [number(values[name][c]) if c in values[name] else "" for c in CORNERS]
-        spread = ""
-        if samples[name]:
-            figures = sorted(float(value) for value in samples[name])
-            spread = number(figures[0]) if len(figures) == 1 else f"{number(figures[0])} to {number(figures[-1])}"
-        print(f"| {row['about']} | {limit_text(row)} | " + " | ".join(corners) + f" | {spread} | {state} |")
+    try:
+        report = load_report(config, Path(spec_dir).parent)
+    except ReportError as error:
+        sys.exit(f"results_table.py: {error}")
+    print("\n".join(readme_table(report)))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,2 @@
+.subckt por vdda vss por_n
+.ends

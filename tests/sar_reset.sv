@@ -1,0 +1,83 @@
+// Reset test of the search logic. Reset is held from time 0 with the comparator output unknown,
+// then released between clock edges; every output of sar_cal is sampled at each falling clock edge
+// through reset and the search until DONE, and each output-cycle holding an X or Z bit is printed and
+// counted. The comparator's output stays unknown until its first clock.
+
+`timescale 1ns / 1ps
+
+module sar_reset;
+
+  localparam int RESET_CYCLES = 6;
+  localparam int TIMEOUT_CYCLES = 120;  // DONE is due 50 cycles after the release
+  localparam int AFTER_DONE_CYCLES = 2;
+  localparam logic [5:0] TARGET_CODE = 6'd37;  // both decisions occur on the way
+
+  logic clk;
+  logic rst_n;
+  logic cmp;
+  logic [5:0] trim;
+  logic rel, en, run, cmp_clk, done;
+
+  sar_cal dut (
+      .clk    (clk),
+      .rst_n  (rst_n),
+      .cmp    (cmp),
+      .trim   (trim),
+      .rel    (rel),
+      .en     (en),
+      .run    (run),
+      .cmp_clk(cmp_clk),
+      .done   (done)
+  );
+
+  // Clock
+  initial begin
+    clk = 1'b0;
+    forever #500 clk = ~clk;
+  end
+
+  // Comparator, unknown until its first clock
+  initial cmp = 1'bx;
+  always @(posedge cmp_clk) cmp <= (trim > TARGET_CODE);
+
+  int unknown_outputs = 0;
+  int cycle = 0;
+  int after_done = 0;
+
+  task automatic check_output(input string name, input logic [5:0] value, input bit one_bit);
+    if ($isunknown(value)) begin
+      unknown_outputs++;
+      if (one_bit) $display("cycle %0d: %s is %b", cycle, name, value[0]);
+      else $display("cycle %0d: %s is %b", cycle, name, value);
+    end
+  endtask
+
+  // Reset from time 0, released between edges
+  initial begin
+    rst_n = 1'b0;
+    repeat (RESET_CYCLES) @(posedge clk);
+    #250 rst_n = 1'b1;
+  end
+
+  // One sample a cycle, at the falling edge
+  initial begin
+    forever begin
+      @(negedge clk);
+      cycle++;
+      check_output("trim", trim, 1'b0);
+      check_output("rel", {5'b0, rel}, 1'b1);
+      check_output("en", {5'b0, en}, 1'b1);
+      check_output("run", {5'b0, run}, 1'b1);
+      check_output("cmp_clk", {5'b0, cmp_clk}, 1'b1);
+      check_output("done", {5'b0, done}, 1'b1);
+      if (done === 1'b1) after_done++;
+      if (after_done > AFTER_DONE_CYCLES || cycle >= RESET_CYCLES + TIMEOUT_CYCLES) begin
+        if (done !== 1'b1)
+          $display("done did not rise within %0d cycles of the release", TIMEOUT_CYCLES);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+      end
+    end
+  end
+
+endmodule

@@ -162,3 +162,28 @@ run's step. Gear integration is set in the decks that hold the comparator.
 **The POR's release reached the search logic asynchronously**, so the 48-edge count could be one
 off where it landed near a clock edge. The logic now takes its reset's release through two
 flip-flops.
+
+## Model and logic
+
+**The DAC's neutral code read 31.07, not the 30.3 that the fourteenth feed unit was expected to
+give** (dac_neutral, typical, schematic). The bit-5 sinks carry 33.0 nA a unit and the sources
+32.1 nA, a ratio of 1.03 rather than 14/13, because the extra unit makes up the PMOS array's
+higher drain voltage, as it was put there to do. The model takes the measured figure, so the
+amplifier's own offset at the neutral code is -0.06 mV at typical rather than about -2.9 mV. The
+model's code does not depend on this split, only on the offset at code 32 and the step.
+
+**The model bench failed a recovered operating point** (swing, slow_cold, with the trim fault
+planted). It took ngspice's "Dynamic gmin stepping failed" warning, which true gmin stepping then
+recovered from, for a failed simulation. It now fails on ngspice's error lines, failed measures and
+aborted analyses only, with a test for the warning.
+
+**Hold slack at the fast Liberty corner was 0.086 ns after routing** (sar_flow, a removal check on
+trim[2] from the synchronised reset). The flow had repaired hold to a 0.1 ns margin before routing.
+A 0.2 ns margin costs three hold buffers and leaves 0.23 ns.
+
+**Two first tries at a second planted circuit fault were not caught.** With the up shifter's
+cross-coupled loads drawn at the output buffers' size, and then with its pull-downs drawn at the
+minimum width, both edges still flipped at every corner against 5.0 V (shifters), because the loads
+are starved by their stacked hold devices. Neither was kept. The planted circuit faults are the
+POR's sense device at L 0.8 instead of 8 (caught by por_release) and the trim DAC's tail copy drawn
+in parallel (caught by offset_after_cal).

@@ -1,9 +1,9 @@
 # Recorded runs
 
 These runs are made once and recorded here rather than run in CI. All of them were made on
-2026-12-25 with the cells, benches and layout of this change. Every figure below comes from
-transistors, with the output stage simulated from its extracted layout (capacitance only) and the
-other blocks from their schematics with estimated wire loads. Each table names the run that made
+2026-12-25 with the cells, benches and layout of this change. Every figure below, except those under
+Model records, comes from transistors, with the output stage simulated from its extracted layout
+(capacitance only) and the other blocks from their schematics with estimated wire loads. Each table names the run that made
 its figures, by the label that `signoff sim` gives it.
 
 ## CPU budget
@@ -235,3 +235,110 @@ bench, so it does not show the low release of the 1 ms ramp at fast_hot under Ra
 No figure missed a row at any crossing, and no figure went beyond a stated range. The crossings
 were run once each, without the mismatch set, and the top, closed_loop, zout, thd, shifters and
 supply_rise benches were not run at them.
+
+## Model records
+
+`make model-sweep` and `make model-settle` run the real-number model with the search logic in
+Icarus Verilog at the model's default parameters, the block-bench figures of the typical corner
+(`signoff sim signoff/errand_stim.toml model --corner typical`). Every figure in this section comes
+from the model, not from transistors.
+
+### Offset sweep
+
+```
+make model-sweep
+```
+
+The sweep calibrates the model with its own untrimmed offset at OUT set from -150 to +150 mV in
+5 mV steps (61 runs). From -120 to +115 mV the final code is the highest whose offset is not above
+zero, and the offset left after the trim lies between -3.66 and -0.02 mV. Beyond that range the code
+saturates at 63 (-6.2 mV left at -125 mV, -31.2 mV at -150 mV) or at 0 (+4.4 mV at +120 mV, +34.4 mV
+at +150 mV), and the 13 rows out there are marked saturated. Every row of the sweep:
+
+| Untrimmed offset at OUT (mV) | Zero crossing (code) | Final code | Left after trim (mV) | Saturated |
+|---|---|---|---|---|
+| -150.0 | 71.39 | 63 | -31.220 | yes |
+| -145.0 | 70.05 | 63 | -26.220 | yes |
+| -140.0 | 68.70 | 63 | -21.220 | yes |
+| -135.0 | 67.36 | 63 | -16.220 | yes |
+| -130.0 | 66.02 | 63 | -11.220 | yes |
+| -125.0 | 64.67 | 63 | -6.220 | yes |
+| -120.0 | 63.33 | 63 | -1.220 | no |
+| -115.0 | 61.98 | 61 | -3.660 | no |
+| -110.0 | 60.64 | 60 | -2.380 | no |
+| -105.0 | 59.30 | 59 | -1.100 | no |
+| -100.0 | 57.95 | 57 | -3.540 | no |
+| -95.0 | 56.61 | 56 | -2.260 | no |
+| -90.0 | 55.26 | 55 | -0.980 | no |
+| -85.0 | 53.92 | 53 | -3.420 | no |
+| -80.0 | 52.58 | 52 | -2.140 | no |
+| -75.0 | 51.23 | 51 | -0.860 | no |
+| -70.0 | 49.89 | 49 | -3.300 | no |
+| -65.0 | 48.54 | 48 | -2.020 | no |
+| -60.0 | 47.20 | 47 | -0.740 | no |
+| -55.0 | 45.85 | 45 | -3.180 | no |
+| -50.0 | 44.51 | 44 | -1.900 | no |
+| -45.0 | 43.17 | 43 | -0.620 | no |
+| -40.0 | 41.82 | 41 | -3.060 | no |
+| -35.0 | 40.48 | 40 | -1.780 | no |
+| -30.0 | 39.13 | 39 | -0.500 | no |
+| -25.0 | 37.79 | 37 | -2.940 | no |
+| -20.0 | 36.45 | 36 | -1.660 | no |
+| -15.0 | 35.10 | 35 | -0.380 | no |
+| -10.0 | 33.76 | 33 | -2.820 | no |
+| -5.0 | 32.41 | 32 | -1.540 | no |
+| 0.0 | 31.07 | 31 | -0.260 | no |
+| 5.0 | 29.73 | 29 | -2.700 | no |
+| 10.0 | 28.38 | 28 | -1.420 | no |
+| 15.0 | 27.04 | 27 | -0.140 | no |
+| 20.0 | 25.69 | 25 | -2.580 | no |
+| 25.0 | 24.35 | 24 | -1.300 | no |
+| 30.0 | 23.01 | 23 | -0.020 | no |
+| 35.0 | 21.66 | 21 | -2.460 | no |
+| 40.0 | 20.32 | 20 | -1.180 | no |
+| 45.0 | 18.97 | 18 | -3.620 | no |
+| 50.0 | 17.63 | 17 | -2.340 | no |
+| 55.0 | 16.29 | 16 | -1.060 | no |
+| 60.0 | 14.94 | 14 | -3.500 | no |
+| 65.0 | 13.60 | 13 | -2.220 | no |
+| 70.0 | 12.25 | 12 | -0.940 | no |
+| 75.0 | 10.91 | 10 | -3.380 | no |
+| 80.0 | 9.56 | 9 | -2.100 | no |
+| 85.0 | 8.22 | 8 | -0.820 | no |
+| 90.0 | 6.88 | 6 | -3.260 | no |
+| 95.0 | 5.53 | 5 | -1.980 | no |
+| 100.0 | 4.19 | 4 | -0.700 | no |
+| 105.0 | 2.84 | 2 | -3.140 | no |
+| 110.0 | 1.50 | 1 | -1.860 | no |
+| 115.0 | 0.16 | 0 | -0.580 | no |
+| 120.0 | -1.19 | 0 | 4.420 | yes |
+| 125.0 | -2.53 | 0 | 9.420 | yes |
+| 130.0 | -3.88 | 0 | 14.420 | yes |
+| 135.0 | -5.22 | 0 | 19.420 | yes |
+| 140.0 | -6.56 | 0 | 24.420 | yes |
+| 145.0 | -7.91 | 0 | 29.420 | yes |
+| 150.0 | -9.25 | 0 | 34.420 | yes |
+
+### Settling into the electrode
+
+```
+make model-settle
+```
+
+| Figure | Value |
+|---|---|
+| code | 31 |
+| offset_mv | -0.3194 |
+| release_to_1pct_us | 1.060 |
+| release_to_1mv_us | 0.000 |
+| release_peak_current_ma | 0.00032 |
+| step_out_mv | 199.22 |
+| step_to_1pct_us | 1.060 |
+| step_to_1mv_us | 1.220 |
+| step_peak_current_ma | 0.19683 |
+
+The model calibrates to code 31 with -0.32 mV at OUT. At release OUT moves only by that residual,
+with a peak current of 0.32 uA. After a 20 mV step at INP, OUT moves 199.2 mV and is within 1% of
+its final value 1.06 us later and within 1 mV 1.22 us later, with a peak current of 0.197 mA. The
+model treats the closed loop as one pole and lets it run on while the current limit holds OUT, so
+these times are the model's, not a prediction of the transistors' slewing.
