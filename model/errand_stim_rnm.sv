@@ -7,7 +7,7 @@
 `timescale 1ns / 1ps
 
 module errand_stim_rnm #(
-    // Defaults are the typical corner's figures
+    // Defaults: the model bench's figures at typical, output stage extracted (2026-12-25)
     parameter real VDD_V                = 3.3,     // corner supply
     parameter real OFFSET_OWN_MV        = -0.059,  // untrimmed.offset_mv - trim_step_mv (32 - neutral)
     parameter real TRIM_STEP_MV         = 3.72,    // untrimmed.trim_step_mv

@@ -145,6 +145,24 @@ over the corners, and start-up capacitors hold `hold` high on a fast ramp.
 **With IBIAS absent, ready reached 1.29 V at VDDA = 1.3 V.** The bias-present flag lagged a 20 us
 ramp on subthreshold current. A 200 fF capacitor to VDDA starts it at not-ready.
 
+**A trip that ignores IBIAS does not mend the 1 ms ramp at fast_hot** (scratch copies of the
+whole-circuit run with the output stage extracted, the POR's sense sinks fed from an ideal current
+reference instead of nb). The logic left reset at 2.71 V with IBIAS at 5.4 uA and still ended at code
+32, 4.21 mV at 5.0 V. With the reference raised so that the release came at 3.04 V (IBIAS 6.1 uA), it
+again ended at code 32. The supply at the release is not the cause.
+
+**The trim code follows IBIAS during the search** (scratch copies of top at fast_hot with the 20 us
+ramp). With IBIAS held at 5 uA the search ended at code 32, from 6 to 9 uA at code 31, against code
+30 at 10 uA. On the 1 ms ramp a release held to 3.34 V (IBIAS 6.7 uA) ended at code 31 and 0.08 mV,
+but DONE came 118.5 us after the supply passed 3.0 V. On this ramp IBIAS is at most 7 uA when DONE
+can still come within 100 us, so code and calibration time cannot both be met through the POR.
+
+**No local reference tells 7 uA from 10 uA.** The sense device into a res_high_po load against an
+NMOS threshold trips at 2.50 to 2.70 V at the three corners (DC sweeps), but at 2.23 V and 3.00 V at
+the crossings of resistors and transistors (fast_passives_high, slow_passives_low). A bias flag built
+on it would release early at one crossing or never at the other. The POR was left as it was, and the
+ramp stays a listed miss that needs a stated IBIAS condition at power-up.
+
 ## Whole circuit
 
 **Gain read 9.12 in the top bench against 9.98 in the closed-loop bench** (top, typical). The step's

@@ -96,6 +96,11 @@ the ramp's speed. This stays open in `signoff/pending` as `ramp_bias`.
 At slow_cold the 1 ms ramp released at 2.69 V, where IBIAS had reached 9.0 uA, and ended one code
 away from its reference.
 
+Scratch copies of the fast_hot 1 ms run, with the POR's trip fed from an ideal reference that
+ignores IBIAS, released at 2.71 and 3.04 V and still ended at code 32. Held to 3.34 V (IBIAS 6.7 uA)
+the run ended at code 31 and 0.08 mV, with DONE 118.5 us after 3.0 V. These copies are not part of
+`make ramps`, so the table above has no lines for them, and the Design notes give the details.
+
 **With VLOGIC 200 us late, DONE came 257.5 us after VDDA reached 3.0 V.** The logic is held in
 reset until the VLOGIC flag trips, as Design review, Second round, case S2 asks. VLOGIC reached
 1.71 V at 220 us and DONE rose 49.5 us later, the same 49.5 us as in the reference run, with the
