@@ -72,8 +72,11 @@ module sar_reset;
       check_output("done", {5'b0, done}, 1'b1);
       if (done === 1'b1) after_done++;
       if (after_done > AFTER_DONE_CYCLES || cycle >= RESET_CYCLES + TIMEOUT_CYCLES) begin
-        if (done !== 1'b1)
+        // With every output known and no DONE, the window up to DONE was never covered
+        if (done !== 1'b1) begin
           $display("done did not rise within %0d cycles of the release", TIMEOUT_CYCLES);
+          if (unknown_outputs == 0) $fatal(1, "error: the search never reached DONE");
+        end
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
       end

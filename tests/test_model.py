@@ -125,6 +125,13 @@ class LogicBenches(unittest.TestCase):
         self.assertEqual(result.returncode, 0)
         self.assertRegex(result.stdout, r"(?m)^unknown_outputs = 3$")
 
+    def test_reset_without_done_fails(self):
+        with tempfile.TemporaryDirectory() as work:
+            result = run_script("sar_reset.sh", str(ROOT / "tests" / "cases" / "sar_reset" / "never_done.sv"),
+                                env_dir=work)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotRegex(result.stdout, r"(?m)^unknown_outputs = ")
+
     def test_reset_without_logic_fails(self):
         with tempfile.TemporaryDirectory() as work:
             result = run_script("sar_reset.sh", os.path.join(work, "none.sv"), env_dir=work)
