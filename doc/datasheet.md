@@ -73,7 +73,7 @@ Over the mismatch set the offset at code 32 has a sigma of 23.92 mV over 20 runs
 
 ## Whole-circuit results
 
-Rows for the whole circuit and its blocks. The figures are those of `build/signoff/errand_stim/report.json`, written by `signoff run signoff/errand_stim.toml` (signoff 1.6c, configuration errand_stim, verdict PASS, inputs digest a19740d97485). The report records no date. Min and Max are over the corners and Typical is the typical corner, while the mismatch set is kept apart. The source says which netlist made the figure. Every row is measured.
+Rows for the whole circuit and its blocks. The figures are those of `build/signoff/errand_stim/report.json`, written by `signoff run signoff/errand_stim.toml` (signoff 1.6c, configuration errand_stim, verdict PASS, inputs digest f3a3286fbfcf). The report records no date. Min and Max are over the corners and Typical is the typical corner, while the mismatch set is kept apart. The source says which netlist made the figure. Every row is measured.
 
 | Row | Figure | Unit | Limit | Min | Typical | Max | Mismatch set | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|

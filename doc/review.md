@@ -15,7 +15,7 @@ table), on transistors with the output stage extracted, unless another run is na
 | R6 output devices too small for the short | short and swing at three corners; top iq_ma over the 20-run set; stability | short 4.50 to 6.18 mA; swing drops under 0.07 V; iq 0.21 to 0.32 mA over the set; local loops 64 to 67 degrees |
 | R7 release kick | top: release_peak_mv, release_charge_nc and pre_release_peak_mv, from the enable edge, at three corners and over the 20-run set | release peak 11.7, 8.5 and 16.4 mV at typical, slow_cold and fast_hot, 16.4 mV worst over the set, against 20 mV; charge 0.061 nC worst; peak before the enable edge 4.3 mV worst |
 | R8 local loops unmeasurable | stability: pm_pside_deg and pm_nside_deg with the other gate held, combined loop, crossovers | 64.2 to 66.9 degrees at 3.0 to 3.5 MHz; combined loop 75 to 77 degrees |
-| R9 CPU time | one top run's CPU time; the whole CI run's wall time | 56 s of CPU time for a top run at typical on one thread (Recorded runs, CPU budget), against 2 minutes. The CI run now also holds the model bench at three corners, the logic's three benches and three more faults, and `make test` took 11 min 50 s on 8 cores, against 30 minutes |
+| R9 CPU time | one top run's CPU time; the whole CI run's wall time | 56 s of CPU time for a top run at typical on one thread (Recorded runs, CPU budget), against 2 minutes. The CI run now also holds the model bench at three corners, the logic's three benches and three more faults, and `make test` took 9 min 9 s on 8 cores (11 min 50 s in an earlier run of the same benches), against 30 minutes |
 | R10 cal_time at slow_cold | top at slow_cold: cal_time_us from the source's own ramp | 49.5 us at slow_cold |
 | S1 offset against a rising supply | supply_rise over the 20-run set (offset_after_supply_rise) | 3.42 mV worst at 5.0 V after calibrating at 3.0 V, against 10 mV |
 | S2 VLOGIC flag as a latch | por (vlogic_flag_trip); shifters (level_up_hold) | static flag tripping at 1.27 to 1.36 V; the shifters hold their safe state with VLOGIC at 0 V at every corner |
