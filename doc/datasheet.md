@@ -40,7 +40,9 @@ The benches drive INP through 1 kohm, VMID through 10 ohm and IBIAS with 10 uA. 
 
 ## Start-up
 
-At power-up the POR holds the search logic in reset and, directly in the VDDA domain, holds the circuit in calibration. The gain network is open, the preamplifier's positive input is tied to VMID, both output devices are off and VM is clamped to VMID, so the electrode sees a high impedance. The logic leaves reset once the POR has released, VLOGIC can flip a replica up shifter and both preamplifier tails are in saturation. The release passes through a two-stage synchroniser, and the search counts CLK's rising edges from the moment it leaves it.
+At power-up the POR holds the search logic in reset and, directly in the VDDA domain, holds the circuit in calibration. The gain network is open, the preamplifier's positive input is tied to VMID, both output devices are off and VM is clamped to VMID, so the electrode sees a high impedance. The logic leaves reset once the POR has released, the static VLOGIC flag sees VLOGIC above about 1.3 V, IBIAS is present and both preamplifier tails are in saturation. The release passes through a two-stage synchroniser, and the search counts CLK's rising edges from the moment it leaves it.
+
+IBIAS should be at its 10 uA before VDDA reaches the POR's window. The trim code follows IBIAS during the search, and in a recorded 1 ms ramp at fast_hot with IBIAS rising with VDDA the search ended two codes away, at 6.66 mV against 1.41 mV (Recorded runs, Ramps).
 
 While VM is released the open-loop amplifier integrates its own residual offset, so the comparator sees it multiplied by the integration gain and its own offset is divided by it.
 

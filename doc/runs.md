@@ -14,7 +14,7 @@ wall time of CI under 30 minutes on 8 cores.
 | Run | Figure | Budget |
 |---|---|---|
 | `signoff sim signoff/errand_stim.toml top --corner typical --samples 0`, timed by `/usr/bin/time` | 54.5 s user and 1.7 s sys, 56 s of wall time | 2 minutes |
-| `bash .ci/run` in a clean clone with an empty HOME, on 8 cores | 8 min 4 s of wall time (56 min 9 s user), ending SIGNOFF OPEN for errand_stim and SIGNOFF PASS for output_stage | 30 minutes |
+| `bash .ci/run` in a clean clone with an empty HOME, on 8 cores, with the model bench, the logic's benches and flow and four planted faults | 10 min 31 s of wall time (65 min 46 s user), ending SIGNOFF PASS for errand_stim and for output_stage | 30 minutes |
 
 ## Ramps
 
