@@ -23,7 +23,7 @@ NMOS. The NMOS length was chosen to match them.
 triode at the top of the swing. Its W/L went to 1.8 with 4 uA bleeds beside each diode load, and the
 NMOS length was set again; THD is now -59.99 dBc, 0.01 dB short of the stretch goal.
 
-**The tail-replica loop had 22 degrees of phase margin** (stability, typical). The loop runs from
+**The tail-replica loop had 22 degrees of phase margin** (stability, typical, schematic). The loop runs from
 the branch node through the follower to ngate, the tail units and the replica tail, and back to the
 branch. Its gain crossed 0 dB at 46 MHz, beyond the pole that the follower's 2 uA makes against the
 tails' gates on ngate. The transient benches damp ringing at such frequencies, so none of them
@@ -45,11 +45,11 @@ The flag now compares four replica units against four sinks from nb: the sigma o
 
 **A misspelt probe turned the stability bench's figures wrong without an error.** A hold capacitor
 connected to a node name that did not exist (a port's inner name) made a new floating node, and
-ngspice's operating point with it moved every loop: the outer loop read 61 degrees at 1.18 MHz
-against 79 degrees at 0.55 MHz. The same happened when the output stage became an extracted,
+ngspice's operating point with it moved every loop (stability, typical, schematic): the outer loop
+read 61 degrees at 1.18 MHz against 79 degrees at 0.55 MHz. The same happened when the output stage became an extracted,
 flattened netlist, where the limiter's inner nets are xlimiter_turn_p and xlimiter_turn_n. The
-bench now checks at the operating point that every probed net sits inside the rails, and fails
-otherwise.
+bench now checks at the operating point that every probed net sits above 1 mV, where gmin would
+hold a floating one at 0 V, and fails otherwise.
 
 **tails_ok stayed low at 3.0 V, slow_cold.** The NMOS replica's comparison ratio was effectively
 0.99 and its replica tail hung on nb. The replica tail moved to the NMOS tail gate and the threshold
@@ -152,13 +152,13 @@ reference instead of nb). The logic left reset at 2.71 V with IBIAS at 5.4 uA an
 again ended at code 32. The supply at the release is not the cause.
 
 **The trim code follows IBIAS during the search** (scratch copies of top at fast_hot with the 20 us
-ramp). With IBIAS held at 5 uA the search ended at code 32, from 6 to 9 uA at code 31, against code
+ramp, output stage extracted). With IBIAS held at 5 uA the search ended at code 32, from 6 to 9 uA at code 31, against code
 30 at 10 uA. On the 1 ms ramp a release held to 3.34 V (IBIAS 6.7 uA) ended at code 31 and 0.08 mV,
 but DONE came 118.5 us after the supply passed 3.0 V. On this ramp IBIAS is at most 7 uA when DONE
 can still come within 100 us, so code and calibration time cannot both be met through the POR.
 
 **No local reference tells 7 uA from 10 uA.** The sense device into a res_high_po load against an
-NMOS threshold trips at 2.50 to 2.70 V at the three corners (DC sweeps), but at 2.23 V and 3.00 V at
+NMOS threshold trips at 2.50 to 2.70 V at the three corners (DC sweeps of scratch decks, schematic), but at 2.23 V and 3.00 V at
 the crossings of resistors and transistors (fast_passives_high, slow_passives_low). A bias flag built
 on it would release early at one crossing or never at the other. The POR was left as it was, and the
 ramp stays a listed miss that needs a stated IBIAS condition at power-up.
@@ -184,14 +184,14 @@ flip-flops.
 ## Model and logic
 
 **The DAC's neutral code read 31.07, not the 30.3 that the fourteenth feed unit was expected to
-give** (dac_neutral, typical, schematic). The bit-5 sinks carry 33.0 nA a unit and the sources
+give** (dac_neutral in the model bench, typical, output stage extracted). The bit-5 sinks carry 33.0 nA a unit and the sources
 32.1 nA, a ratio of 1.03 rather than 14/13, because the extra unit makes up the PMOS array's
 higher drain voltage, as it was put there to do. The model takes the measured figure, so the
 amplifier's own offset at the neutral code is -0.06 mV at typical rather than about -2.9 mV. The
 model's code does not depend on this split, only on the offset at code 32 and the step.
 
-**The model bench failed a recovered operating point** (swing, slow_cold, with the trim fault
-planted). It took ngspice's "Dynamic gmin stepping failed" warning, which true gmin stepping then
+**The model bench failed a recovered operating point** (swing in the model bench, slow_cold, output
+stage extracted, on a copy with the trim fault planted). It took ngspice's "Dynamic gmin stepping failed" warning, which true gmin stepping then
 recovered from, for a failed simulation. It now fails on ngspice's error lines, failed measures and
 aborted analyses only, with a test for the warning.
 
@@ -201,7 +201,7 @@ A 0.2 ns margin costs three hold buffers and leaves 0.23 ns.
 
 **Two first tries at a second planted circuit fault were not caught.** With the up shifter's
 cross-coupled loads drawn at the output buffers' size, and then with its pull-downs drawn at the
-minimum width, both edges still flipped at every corner against 5.0 V (shifters), because the loads
+minimum width, both edges still flipped at every corner against 5.0 V (shifters on patched copies, schematic), because the loads
 are starved by their stacked hold devices. Neither was kept. The planted circuit faults are the
 POR's sense device at L 0.8 instead of 8 (caught by por_release) and the trim DAC's tail copy drawn
 in parallel (caught by offset_after_cal).
