@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STDCELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-COSIM  := build/sar/sar_cal_cosim.so
+COSIM  := build/logic/errand_logic_cosim.so
 BUF    := build/stdcells/sky130_fd_sc_hd__buf_2.spice
 LAYOUT := build/layout/output_stage.mag
 MAGIC  ?= magic
@@ -17,12 +17,13 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 all: $(COSIM) $(BUF) $(LAYOUT)
 
 # Verilator library for ngspice's d_cosim; vlnggen names it after the first .v file
-$(COSIM): rtl/sar_cal_cosim.sv rtl/sar_cal.sv
-	rm -rf build/sar && mkdir -p build/sar
-	cp rtl/sar_cal_cosim.sv build/sar/sar_cal_cosim.v
-	cp rtl/sar_cal.sv build/sar/sar_cal.sv
-	cd build/sar && $(NGSPICE) -b -- vlnggen --top-module sar_cal_cosim -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL sar_cal_cosim.v sar_cal.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
-	test -f $(COSIM) || { cat build/sar/vlnggen.log; exit 1; }
+LOGIC := rtl/errand_logic.sv rtl/stim_seq.sv rtl/sar_cal.sv
+$(COSIM): rtl/errand_logic_cosim.sv $(LOGIC)
+	rm -rf build/logic && mkdir -p build/logic
+	cp rtl/errand_logic_cosim.sv build/logic/errand_logic_cosim.v
+	cp $(LOGIC) build/logic/
+	cd build/logic && $(NGSPICE) -b -- vlnggen --top-module errand_logic_cosim -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL errand_logic_cosim.v $(notdir $(LOGIC)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test -f $(COSIM) || { cat build/logic/vlnggen.log; exit 1; }
 
 # Run-time copy of the kit's buffer cell, which the top cell includes
 $(BUF): $(STDCELLS)
@@ -71,13 +72,14 @@ RUNS_JOBS ?= 4
 CROSSINGS := slow_hot_low_supply,slow_hot_high_supply,fast_cold_low_supply,fast_cold_high_supply,fast_passives_high,slow_passives_low
 RAMP_FIGURES := cal_time_us|offset_mv|code|pre_release_peak_mv|done_before_release_v|done_supply_v|reset_release_supply_v
 
-.PHONY: ramps crossings
+.PHONY: ramps crossings pairs
 
 # A row that a run misses makes signoff exit 1; the figures are printed all the same.
 ramps: all
+	-$(SIGNOFF) sim runs/ramps.toml top --corner typical,slow_cold,fast_hot --at tramp=20u,1m --at bias_supply=2.0 --samples 0 --out $(RUNS_OUT)/ramps_bias_up -j $(RUNS_JOBS)
 	-$(SIGNOFF) sim runs/ramps.toml top --corner slow_cold,fast_hot --at tramp=20u,1m --samples 0 --out $(RUNS_OUT)/ramps -j $(RUNS_JOBS)
 	-$(SIGNOFF) sim runs/ramps.toml top --corner slow_cold --at vdd=5.0 --at tlogic=0,200u --samples 0 --out $(RUNS_OUT)/ramps_logic -j $(RUNS_JOBS)
-	@for log in $(RUNS_OUT)/ramps/spec/top/*/run.log $(RUNS_OUT)/ramps_logic/spec/top/*/run.log; do \
+	@for log in $(RUNS_OUT)/ramps_bias_up/spec/top/*/run.log $(RUNS_OUT)/ramps/spec/top/*/run.log $(RUNS_OUT)/ramps_logic/spec/top/*/run.log; do \
 	  awk -v run=$$(basename $$(dirname $$log)) '$$2 == "=" && $$1 ~ /^($(RAMP_FIGURES))$$/ { line = line " " $$1 "=" $$3 } \
 	    /^error:/ { line = line " " $$0 } END { print run ":" line }' $$log; \
 	done | tee $(RUNS_OUT)/ramps.txt
@@ -89,6 +91,15 @@ crossings: all
 	  awk -v run=$$(basename $$(dirname $$(dirname $$log)))/$$(basename $$(dirname $$log)) '/^[A-Za-z_][A-Za-z0-9_]* *= *[-0-9.]/ { sub(/ *= */, "="); line = line " " $$1 } \
 	    /^error:/ { line = line " " $$0 } END { print run ":" line }' $$log; \
 	done | tee $(RUNS_OUT)/crossings.txt
+
+# Two pairs at code 63 and PW 255, the second fired on BUSY's fall, at typical and fast_hot
+PAIR_FIGURES := mismatch_pct|residual_mv|clip_high|second_delay_us|second_mismatch_pct|second_start_mv|second_residual_mv
+pairs: all
+	-$(SIGNOFF) sim runs/pairs.toml stim --corner typical,fast_hot --at pairs=2 --at pw=255 --at amp_gap=63 --at pw_gap=255 --samples 0 --out $(RUNS_OUT)/pairs -j $(RUNS_JOBS)
+	@for log in $(RUNS_OUT)/pairs/spec/stim/*/run.log; do \
+	  awk -v run=$$(basename $$(dirname $$log)) '$$2 == "=" && $$1 ~ /^($(PAIR_FIGURES))$$/ { line = line " " $$1 "=" $$3 } \
+	    /^error:/ { line = line " " $$0 } END { print run ":" line }' $$log; \
+	done | tee $(RUNS_OUT)/pairs.txt
 
 # Model records (doc/runs.md), not run in CI: the final code over an offset sweep, and settling
 RECORDS ?= build/records

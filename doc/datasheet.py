@@ -6,24 +6,38 @@ import sys
 import zlib
 from pathlib import Path
 
-from results_table import ReportError, load_report, number
+from results_table import OWN_SOURCES, ReportError, load_report, number
 
 USAGE = "usage: datasheet.py CIRCUIT_CONFIG CIRCUIT_RUN STAGE_CONFIG STAGE_RUN OUTPUT"
 DOC = Path(__file__).resolve().parent
 RTL = DOC.parent / "rtl" / "sar_cal.sv"
+STIM_RTL = DOC.parent / "rtl" / "stim_seq.sv"
 CLOCK_MHZ = 1.0
 ABSENT = "not in this report"
+LOCALPARAM = re.compile(r"localparam\s+logic\s*\[\d+:0\]\s*(\w+)\s*=\s*\d+'d(\d+)\s*;")
+
+# The current mode's rows: their own table under "Current mode"
+MODE_BENCHES = ("stim", "stim_clock_stop", "stim_dac", "stim_dnl", "stim_compliance", "watchdog", "stim_bench")
+MODE_PREFIXES = ("stim_", "watchdog_")
 
 PINS = [
     ("VDDA", "supply", "VDDA", "3.0 to 5.0 V", "analog supply"),
     ("VSS", "supply", "VDDA and VLOGIC", "0 V", "ground"),
-    ("VLOGIC", "supply", "VLOGIC", "1.8 V (1.71 to 1.89 V)", "search logic and the low side of the level shifters"),
+    ("VLOGIC", "supply", "VLOGIC", "1.8 V (1.71 to 1.89 V)",
+     "search logic, stim sequencer and the low side of the level shifters"),
     ("VMID", "input", "VDDA", "VDDA/2", "mid-rail reference from the host, low impedance"),
     ("IBIAS", "input", "VDDA", "10 uA into the pin", "master bias into an NMOS diode, the pin sits near 2.3 V"),
-    ("CLK", "input", "VLOGIC", "1 MHz", "search clock"),
+    ("CLK", "input", "VLOGIC", "1 MHz", "clock of the search and the stim sequencer"),
     ("INP", "input", "VDDA", "about VMID", "signal, amplified ten times about VMID"),
     ("OUT", "output", "VDDA", "0.3 V to VDDA - 0.3 V", "electrode drive, high impedance until DONE"),
     ("DONE", "output", "VLOGIC", "0 or VLOGIC", "calibration finished and output released"),
+    ("MODE", "input", "VLOGIC", "0 or VLOGIC", "0: voltage mode, 1: biphasic current mode"),
+    ("STIM", "input", "VLOGIC", "0 or VLOGIC", "a rising edge starts one pulse pair in current mode"),
+    ("AMP[5:0]", "input", "VLOGIC", "0 to 63", "phase current, 8 uA a code, 504 uA at code 63"),
+    ("PW[7:0]", "input", "VLOGIC", "1 to 255", "phase width in CLK cycles"),
+    ("BUSY", "output", "VLOGIC", "0 or VLOGIC", "a pulse pair or its balancing is running"),
+    ("CLIP", "output", "VLOGIC", "0 or VLOGIC",
+     "the compliance detector tripped or the clock stopped during the last pair, until the next accepted STIM"),
 ]
 
 # Plots that carry no record of their run
@@ -74,7 +88,7 @@ def png_text(path):
 def read_sequence(path):
     """Edge numbers and trim width of the search logic, from its RTL."""
     text = Path(path).read_text()
-    edges = {name: int(value) for name, value in re.findall(r"localparam\s+logic\s*\[\d+:0\]\s*(\w+)\s*=\s*\d+'d(\d+)\s*;", text)}
+    edges = {name: int(value) for name, value in LOCALPARAM.findall(text)}
     width = re.search(r"output\s+logic\s*\[(\d+):0\]\s*trim\b", text)
     for name in ("WAIT_EDGES", "ENABLE_EDGE", "RELEASE_EDGE"):
         if name not in edges:
@@ -87,6 +101,31 @@ def read_sequence(path):
         raise ReportError(f"{path}: {search} search cycles do not divide into {bits} bits")
     return {"wait": edges["WAIT_EDGES"], "bits": bits, "cycles": search // bits,
             "enable": edges["ENABLE_EDGE"], "release": edges["RELEASE_EDGE"]}
+
+
+def read_stim_sequence(path):
+    """Cycles of the stim sequencer's timed steps, STIM's synchroniser depth and the widths of AMP and
+    PW, from its RTL."""
+    text = Path(path).read_text()
+    lasts = {name: int(value) for name, value in LOCALPARAM.findall(text)}
+    for name in ("LEAD_LAST", "GAP_LAST", "BALANCE_LAST"):
+        if name not in lasts:
+            raise ReportError(f"{path} has no {name}")
+    sync = re.search(r"logic\s*\[(\d+):0\]\s*(?:\w+\s*,\s*)*stim_sync\b", text)
+    if not sync:
+        raise ReportError(f"{path} has no stim_sync synchroniser")
+    widths = {}
+    for name in ("amp", "pw"):
+        width = re.search(rf"input\s+logic\s*\[(\d+):0\]\s*{name}\b", text)
+        if not width:
+            raise ReportError(f"{path} has no {name} input")
+        widths[name] = int(width.group(1)) + 1
+    return {"lead": lasts["LEAD_LAST"] + 1, "gap": lasts["GAP_LAST"] + 1, "balance": lasts["BALANCE_LAST"] + 1,
+            "sync": int(sync.group(1)) + 1, "amp_bits": widths["amp"], "pw_bits": widths["pw"]}
+
+
+def is_current_mode(row):
+    return row.name.startswith(MODE_PREFIXES) or row.bench in MODE_BENCHES
 
 
 def value_text(value, unit=""):
@@ -115,29 +154,90 @@ def run_identity(report, folder):
             f"records no date.")
 
 
-def results_rows(report):
-    rows = []
-    for row in report.rows:
+def listing(words):
+    words = list(words)
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def figure_text(row):
+    """The row's figure, with its conditions and, where it leaves some out, its corners."""
+    text = f"`{row.figure}`"
+    if row.at:
+        choices = {name: value if isinstance(value, list) else [value] for name, value in row.at.items()}
+        text += " at " + ", ".join(f"{name}=" + " or ".join(map(str, values)) for name, values in choices.items())
+    # the mismatch column and the logic's own benches say where those rows ran
+    if row.corners and not row.sample_runs and row.bench not in OWN_SOURCES:
+        text += ("; " if row.at else ", ") + f"{listing(row.corners)} only"
+    return text
+
+
+def runs_text(count, places):
+    return f"{count} runs" if places == 1 else f"{count} runs at each of {places} conditions"
+
+
+def mismatch_text(row):
+    if row.samples:
+        counts = " or ".join(str(count) for count in row.sample_counts())
+        return f"{number(min(row.samples))} to {number(max(row.samples))} ({runs_text(counts, len(row.sample_groups))})"
+    if row.statistics:
+        names = " or ".join(dict.fromkeys(name for name, *_ in row.statistics))
+        counts = " or ".join(str(count) for count in sorted({count for _, count, *_ in row.statistics}))
+        values = [value for *_, value in row.statistics]
+        low, high = min(values), max(values)
+        found = number(low) if low == high else f"{number(low)} to {number(high)}"
+        return f"{names} {found} ({runs_text(counts, len(row.statistics))})"
+    return ""
+
+
+def results_rows(report, rows=None):
+    lines = []
+    for row in report.rows if rows is None else rows:
         corner_values = [value for _, _, value in row.values]
         typical = row.at_corner(report.corners[0]["name"])
-        spread = len(corner_values) > 1
-        mismatch = ""
-        if row.samples:
-            low, high = min(row.samples), max(row.samples)
-            mismatch = f"{number(low)} to {number(high)} ({len(row.samples)} runs)"
-        elif row.statistic:
-            mismatch = f"{row.statistic[0]} {number(row.statistic[2])} ({row.statistic[1]} runs)"
+        # a row measured away from the typical corner shows its extremes even with one value
+        spread = len(corner_values) > 1 or len(corner_values) > len(typical)
+        mismatch = mismatch_text(row)
         status = row.verdict + (" (stretch)" if row.stretch and row.measured else "")
         if row.pending and not row.measured:
             status += f", open: {row.pending}"
         elif row.pending:
             status += f", listed as open: {row.pending}"
-        rows.append([row.about, f"`{row.figure}`", row.unit, row.bound,
-                     number(min(corner_values)) if spread else "",
-                     " to ".join(number(value) for value in typical),
-                     number(max(corner_values)) if spread else "",
-                     mismatch, row.source_words(), status])
-    return rows
+        lines.append([row.about, figure_text(row), row.unit, row.bound,
+                      number(min(corner_values)) if spread else "",
+                      " to ".join(number(value) for value in typical),
+                      number(max(corner_values)) if spread else "",
+                      mismatch, row.source_words(), status])
+    return lines
+
+
+RESULTS_HEADER = ["Row", "Figure", "Unit", "Limit", "Min", "Typical", "Max", "Mismatch set", "Source", "Status"]
+
+
+def table_words(rows):
+    """How to read a results table, and how many of its rows are still open."""
+    words = ("Min and Max are over the corners and Typical is the typical corner, while the mismatch set is kept "
+             "apart. The source says which netlist made the figure.")
+    if any(figure_text(row) != f"`{row.figure}`" for row in rows):
+        words += " A figure taken at set conditions, or at some corners only, says so."
+    open_rows = [row for row in rows if not row.measured]
+    if open_rows:
+        verb = "is" if len(open_rows) == 1 else "are"
+        return words + (f" {len(open_rows)} of the {len(rows)} rows {verb} not measured yet, and each gives the "
+                        f"reason that the report holds.")
+    return words + " Every row is measured."
+
+
+def ordinal(count):
+    return {1: "first", 2: "second", 3: "third", 4: "fourth", 5: "fifth", 6: "sixth"}.get(count, f"{count}th")
+
+
+def count_word(count):
+    return {1: "one", 2: "two", 3: "three", 4: "four", 5: "five", 6: "six"}.get(count, str(count))
+
+
+def edge_text(edges, widths):
+    """An edge count of a pair: a fixed part and a number of phase widths."""
+    return f"{edges} + {'' if widths == 1 else f'{widths} '}PW"
 
 
 def checks_rows(report):
@@ -170,9 +270,14 @@ def write(circuit, stage, circuit_folder, stage_folder):
     corners = [corner["name"] for corner in circuit.corners]
     typical = corners[0]
     sequence = read_sequence(RTL)
+    stim = read_stim_sequence(STIM_RTL)
+    pins = [pin[0] for pin in PINS]
+    for name, bits in (("AMP", stim["amp_bits"]), ("PW", stim["pw_bits"])):
+        if f"{name}[{bits - 1}:0]" not in pins:
+            raise ReportError(f"{STIM_RTL}: {name.lower()} has {bits} bits, and the pin table has {name} otherwise")
     supplies = [corner["vdd"] for corner in circuit.corners]
     temperatures = [corner["temp"] for corner in circuit.corners]
-    runs = " or ".join(str(count) for count in sorted({len(row.samples) for row in circuit.rows if row.samples}))
+    runs = " or ".join(str(count) for count in sorted({count for row in circuit.rows for count in row.sample_counts()}))
     mismatch = f"The mismatch set is {runs} runs at the typical corner with fixed seeds." if runs else ""
     lines = [
         "# Errand-Stim datasheet",
@@ -185,7 +290,8 @@ def write(circuit, stage, circuit_folder, stage_folder):
         "Errand-Stim is a voltage-mode stimulation driver for a cuff electrode on SKY130. It amplifies its input ten "
         "times about mid-rail (VMID) from a 3.0 to 5.0 V analog supply over -20 to 85 C. At power-up it trims its own "
         "input offset with the electrode held at high impedance, and releases the output only when the search is "
-        "done, so that the electrode sees 10 mV of DC or less.",
+        "done, so that the electrode sees 10 mV of DC or less. After calibration it can also deliver "
+        "charge-balanced biphasic current pulses (Current mode).",
         "",
         "The signal path is a complementary-input preamplifier, a common-source main stage whose output node is VM, "
         "and a rail-to-rail output stage. Ten equal res_high_po units set the non-inverting gain of 1 + Rf/Rg = 10. "
@@ -194,10 +300,11 @@ def write(circuit, stage, circuit_folder, stage_folder):
         "sense device beside each output device limits the output current to about 5 mA.",
         "",
         "Calibration uses a 6-bit binary-weighted current DAC in the preamplifier's loads, a StrongARM comparator "
-        "that compares VM with VMID, and the successive-approximation search logic (`rtl/sar_cal.sv`, on "
-        "sky130_fd_sc_hd at VLOGIC), which reaches the analog side through level shifters. A power-on reset on VDDA "
-        "and two ready flags hold the logic in reset, and the circuit in calibration, until the supplies and the "
-        "bias are up.",
+        "that compares VM with VMID, and the successive-approximation search. The search and the stim sequencer "
+        "make up the IP's logic, `rtl/errand_logic.sv` (the search `rtl/sar_cal.sv` and the stim sequencer "
+        "`rtl/stim_seq.sv`), on sky130_fd_sc_hd at VLOGIC, which reaches the analog side through level shifters. "
+        "A power-on reset on VDDA and two ready flags hold the logic in reset, and the circuit in calibration, "
+        "until the supplies and the bias are up.",
         "",
         "## Pins",
         "",
@@ -261,6 +368,75 @@ def write(circuit, stage, circuit_folder, stage_folder):
         "",
     ]
 
+    # Current mode
+    lead, gap, balance = stim["lead"], stim["gap"], stim["balance"]
+    accept = ordinal(stim["sync"] + 1)
+    mode_rows = [row for row in circuit.rows if is_current_mode(row)]
+    mode_steps = [
+        ["Lead: AMP and PW latched, BUSY high, output stage disabled with VM clamped, the array on into the "
+         "PMOS mirror's diode", f"{lead}", "0, the accepting edge"],
+        ["Cathodic phase: the array sinks from OUT through S_c", "PW, fewer after a compliance trip", f"{lead}"],
+        ["Gap: the array back into the mirror's diode", f"{gap}", edge_text(lead, 1)],
+        ["Anodic phase: the mirror sources into OUT through S_a", "as many as the cathodic phase ran",
+         edge_text(lead + gap, 1)],
+        ["Array off, output stage enabled with VM still clamped", "1", edge_text(lead + gap, 2)],
+        ["Balancing: VM released, the stage holds OUT at VMID; BUSY falls at its end", f"{balance}",
+         edge_text(lead + gap + 1, 2)],
+        ["BUSY low: the next STIM can be accepted", "", edge_text(lead + gap + 1 + balance, 2)],
+    ]
+    busy_us = (lead + gap + 1 + balance + 2 * 80) / CLOCK_MHZ
+    lines += [
+        "## Current mode",
+        "",
+        "In current mode the driver delivers charge-balanced biphasic current pulses: cathodic first, then anodic, "
+        "equal in width and amplitude, then active balancing. One cascoded NMOS array of 63 units of 8 uA, its "
+        "reference a copy of IBIAS, sets the current of both phases and runs without a break from the lead to the "
+        "end of the anodic phase: outside the phases it sinks into the diode of a 1:1 cascoded PMOS mirror, in the "
+        "cathodic phase it sinks from OUT through S_c, and in the anodic phase the mirror sources the same current "
+        "into OUT through S_a. The array's own errors (step, linearity, start-up) so cancel in the charge balance, "
+        "and only the mirror's ratio and the two switches separate the phases.",
+        "",
+        "For the pair the output stage is disabled with VM clamped. After the anodic phase it is enabled and VM is "
+        "released, so the calibrated amplifier holds OUT at VMID and draws what is left on the double layer back "
+        "out; between pairs its input sits on VMID, so the electrode rests at VMID plus the calibrated offset. A "
+        "compliance detector on the drains of the sink's and the source's cascodes trips when the electrode asks for "
+        "more than the supply leaves. A trip ends the cathodic phase, and the anodic phase still runs as many cycles "
+        "as the cathodic one did, so the pair stays balanced; a trip in either phase sets CLIP. If CLK stops during "
+        "a pair, a clock watchdog in the VDDA domain, which needs no clock, turns the phases and the array off within "
+        "5 us and hands the output stage back to hold OUT at VMID; when CLK runs again, the sequencer ends that pair "
+        "with its balancing and sets CLIP.",
+        "",
+        "The stim sequencer (`rtl/stim_seq.sv`) times the pair in CLK cycles, counted in rising edges from the one "
+        "that accepts STIM, for a pair that the compliance detector does not shorten:",
+        "",
+        *table(["Step", "CLK cycles", "Starts on rising edge"], mode_steps),
+        "",
+        f"At {CLOCK_MHZ:g} MHz a pair at PW 80 keeps BUSY high for {busy_us:g} us.",
+        "",
+        "### Driving a pulse pair",
+        "",
+        f"After DONE the host raises MODE, at least one cycle before STIM, sets AMP and PW, and raises STIM. STIM "
+        f"passes a {count_word(stim['sync'])}-flip-flop synchroniser, so the pair is accepted on the {accept} "
+        f"rising edge of CLK after STIM rises, or the one after that when STIM rises within a flip-flop's setup "
+        f"time of an edge. AMP and PW are latched on the accepting edge without a synchroniser, so the host holds "
+        f"them from before STIM rises until BUSY is high, {count_word(stim['sync'] + 2)} cycles at least. STIM "
+        f"stays high, and then low, for more than one cycle each. STIM is ignored while BUSY is high, before DONE, "
+        f"with MODE low and with PW at 0. MODE is read only while BUSY is low, so a change of MODE never cuts a "
+        f"pair. CLIP goes high when the compliance detector trips in either phase or the watchdog ends a pair, and "
+        f"stays high until the next accepted STIM.",
+        "",
+    ]
+    if mode_rows:
+        lines += [
+            "Rows of the current mode, from the whole-circuit report (see Whole-circuit results). "
+            f"{table_words(mode_rows)}",
+            "",
+            *table(RESULTS_HEADER, results_rows(circuit, mode_rows)),
+            "",
+        ]
+    else:
+        lines += ["The whole-circuit report holds no row of the current mode.", ""]
+
     # Untrimmed offset
     untrimmed = [[corner,
                   value_text(circuit.figure("untrimmed.offset_mv", corner), "mV"),
@@ -290,26 +466,18 @@ def write(circuit, stage, circuit_folder, stage_folder):
     ]
 
     # Results
-    header = ["Row", "Figure", "Unit", "Limit", "Min", "Typical", "Max", "Mismatch set", "Source", "Status"]
-    for title, report, folder, about in (
-        ("Whole-circuit results", circuit, circuit_folder, "the whole circuit and its blocks"),
-        ("Output stage results", stage, stage_folder, "the drawn output stage alone"),
+    for title, report, folder, about, rows in (
+        ("Whole-circuit results", circuit, circuit_folder, "the whole circuit and its blocks",
+         [row for row in circuit.rows if not is_current_mode(row)]),
+        ("Output stage results", stage, stage_folder, "the drawn output stage alone", stage.rows),
     ):
-        open_rows = [row for row in report.rows if not row.measured]
-        if open_rows:
-            verb = "is" if len(open_rows) == 1 else "are"
-            measured = (f"{len(open_rows)} of the {len(report.rows)} rows {verb} not measured yet, and each gives "
-                        f"the reason that the report holds.")
-        else:
-            measured = "Every row is measured."
+        mode = " The current mode's rows are under Current mode." if report is circuit and mode_rows else ""
         lines += [
             f"## {title}",
             "",
-            f"Rows for {about}. The figures are those of {run_identity(report, folder)} Min and Max are over the "
-            f"corners and Typical is the typical corner, while the mismatch set is kept apart. The source says "
-            f"which netlist made the figure. {measured}",
+            f"Rows for {about}.{mode} The figures are those of {run_identity(report, folder)} {table_words(rows)}",
             "",
-            *table(header, results_rows(report)),
+            *table(RESULTS_HEADER, results_rows(report, rows)),
             "",
         ]
         checks = checks_rows(report)

@@ -156,3 +156,66 @@ benches at typical, on the schematic. These cases came out of it; the figures ar
      - The budget is the CPU time of one whole-circuit run on one thread, and the wall time of CI
        on 8 cores, each recorded with the run that made it.
      - Recorded runs, CPU budget
+
+Current mode
+------------
+
+The plan of the biphasic current mode was reviewed by reading it against the specification, the
+rest of the plan and the netlists of the finished voltage mode. Nothing was simulated in this round;
+the figures are calculations with the electrode model (1 kohm in series with 10 kohm parallel
+100 nF).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - CLK stops ten cycles into a cathodic phase at code 63. The sink stays on with the output
+       stage off, OUT falls to the sink's floor and the electrode carries about 120 uA of DC at
+       3.0 V (210 uA at 5.0 V) for as long as the clock is gone.
+     - serious
+     - A clock watchdog in the VDDA domain, needing no clock, forces every phase and the array off
+       within 5 us and hands the stage back to holding OUT at VMID. The mode's up shifters are
+       safe (low) in hold, so a POR or a lost VLOGIC also ends a phase.
+     - stim_clock_stop (dac_off_us, residual_mv); watchdog; stim_bench (clock stopped in each
+       phase and in the gap)
+   * - M2
+     - At 3.0 V a code-63 pair runs out of compliance beyond PW 103. At PW 255 only the cathodic
+       phase clips, about 96 nC against 128 nC, 25% unbalanced.
+     - serious
+     - A compliance detector on the sink's and the source's cascode drains ends the cathodic
+       phase before the current falls 1%; the anodic phase gets the same count and CLIP reports
+       the short pair.
+     - stim at PW 255 (stim_long rows: mismatch, residual, CLIP); stim_compliance; stim_bench
+       (trips on several cycles)
+   * - M3
+     - With only S_c and S_a the array's output is open in the lead, so nothing settles, and an
+       array that is off in the gap makes the anodic phase pay a start-up that the cathodic phase
+       does not (about 20% of the charge at code 1 and PW 1).
+     - serious
+     - The array runs without a break from the lead to the end of the anodic phase, steered into
+       the PMOS mirror's diode in the lead and the gap, with the mirror's output on a dummy.
+     - stim_dac (codes 1, 32 and 63 at PW 1, 2 and 80, the 20-run set, settle_error_pct)
+   * - M4
+     - The 10 kohm leaks charge during the pair, so a balanced pair still ends off zero (+33 mV
+       at PW 80, +262 mV at PW 255 and 5.0 V). 200 cycles of balancing left 3.6 mV, and a second
+       pair fired on BUSY's fall starts off zero.
+     - serious
+     - 512 cycles of balancing; the residual is read at BUSY's fall.
+     - stim and stim at PW 255 (residual_mv at every corner); make pairs (Recorded runs)
+   * - M5
+     - AMP and PW reached the DAC and the counters live: AMP moved from 63 to 32 in the gap at
+       PW 80 leaves 49% of the charge unbalanced.
+     - serious
+     - AMP and PW are latched on the accepted STIM edge and drive the DAC and both counts for the
+       whole pair.
+     - stim (AMP and PW changed in the gap: mismatch_pct); stim_bench (changes in every phase and
+       in the gap)
+
+S_fb follows the output stage's enable, as at the first release, and the 5-minute CPU budget of one
+pulse run was an estimate, measured before the run entered CI (Recorded runs, CPU budget).

@@ -2,6 +2,7 @@
 """Sign-off report reader shared by the README's results table and the datasheet; run alone, it prints the table."""
 import csv
 import hashlib
+import itertools
 import json
 import re
 import sys
@@ -10,7 +11,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 # Benches that judge something other than the IP's netlists
-OWN_SOURCES = {"model": "model against the whole circuit", "sar_bench": "logic simulation", "sar_reset": "logic simulation", "sar_flow": "routed logic"}
+OWN_SOURCES = {"model": "model against the whole circuit", "sar_bench": "logic simulation", "sar_reset": "logic simulation",
+               "stim_bench": "logic simulation", "sar_flow": "routed logic"}
 
 # Where a row's figures came from, as the datasheet and the README say it
 SOURCE_WORDS = {
@@ -25,9 +27,10 @@ README_PHRASES = {
 }
 
 STRETCH_NOTE = re.compile(r"^stretch row (?P<name>\w+), (?P<verdict>[a-z ]+?)(?: on the [a-z ]+)?: ")
+# Places in the values table: a corner, then a row's conditions (at), then a sample or a statistic
 PLAIN_WHERE = re.compile(r"^(?P<corner>\w+)(?P<at>(?: \w+=\S+)*)$")
-SAMPLE_WHERE = re.compile(r"^(?P<corner>\w+)(?: \w+=\S+)* sample (?P<index>\d+)$")
-STATISTIC_WHERE = re.compile(r"^(?P<corner>\w+), (?P<statistic>[\w/]+) of (?P<count>\d+) samples$")
+SAMPLE_WHERE = re.compile(r"^(?P<corner>\w+)(?P<at>(?: \w+=\S+)*) sample (?P<index>\d+)$")
+STATISTIC_WHERE = re.compile(r"^(?P<corner>\w+)(?P<at>(?: \w+=\S+)*), (?P<statistic>[\w/]+) of (?P<count>\d+) samples$")
 
 
 class ReportError(Exception):
@@ -43,9 +46,13 @@ class Row:
     limit: str
     bound: str
     stretch: bool
+    at: dict = field(default_factory=dict)  # conditions, as configured
+    corners: list = field(default_factory=list)  # the row's own corners; empty for all
+    sample_runs: int = 0  # mismatch runs asked for at each place
     values: list = field(default_factory=list)  # (corner, where, value) at the corners
     samples: list = field(default_factory=list)
-    statistic: tuple = None  # (name, count, value)
+    sample_groups: dict = field(default_factory=dict)  # (corner, conditions): the samples' values
+    statistics: list = field(default_factory=list)  # (name, count, conditions, value)
     netlists: set = field(default_factory=set)
     verdict: str = "not measured"
     pending: str = ""
@@ -57,7 +64,29 @@ class Row:
 
     @property
     def measured(self):
-        return bool(self.values or self.samples or self.statistic)
+        return bool(self.values or self.samples or self.statistics)
+
+    @property
+    def statistic(self):
+        """(name, count, value) of a row with one statistic, or None."""
+        if not self.statistics:
+            return None
+        if len(self.statistics) > 1:
+            raise ReportError(f"row {self.name} has {len(self.statistics)} statistics, one for each of its conditions")
+        name, count, _, value = self.statistics[0]
+        return name, count, value
+
+    def sample_counts(self):
+        """Samples at each set of conditions, as a sorted list of the different counts."""
+        return sorted({len(values) for values in self.sample_groups.values()})
+
+    def conditions(self):
+        """The places that the row's conditions give: ' name=value' strings, as the report writes them."""
+        # signoff sorts the names, lowers them and writes each value as Python prints it
+        names = sorted(self.at.items())
+        choices = [value if isinstance(value, list) else [value] for _, value in names]
+        return {"".join(f" {name.lower()}={value}" for (name, _), value in zip(names, chosen))
+                for chosen in itertools.product(*choices)}
 
     def at_corner(self, corner):
         return [value for name, _, value in self.values if name == corner]
@@ -214,15 +243,22 @@ def read_values(path, rows, corners):
             matches = [pattern.match(where) for pattern in (PLAIN_WHERE, SAMPLE_WHERE, STATISTIC_WHERE)]
             if not any(matches):
                 raise ReportError(f"{place}: unparsed place {where!r}")
-            corner = next(match for match in matches if match)["corner"]
+            match = next(match for match in matches if match)
+            corner, at = match["corner"], match["at"]
             if corner not in corners:
                 raise ReportError(f"{place}: unknown corner {corner!r}")
+            if row.corners and corner not in row.corners:
+                raise ReportError(f"{place}: row {row.name} is measured at {corner}, outside its corners {row.corners}")
+            if at not in row.conditions():
+                wanted = " or ".join(repr(text.strip()) for text in sorted(row.conditions()))
+                raise ReportError(f"{place}: conditions {at.strip()!r} where row {row.name} has {wanted}; another run?")
             if matches[0]:
                 row.values.append((corner, where, value))
             elif matches[1]:
                 row.samples.append(value)
+                row.sample_groups.setdefault((corner, at), []).append(value)
             else:
-                row.statistic = (matches[2]["statistic"], int(matches[2]["count"]), value)
+                row.statistics.append((matches[2]["statistic"], int(matches[2]["count"]), at.strip(), value))
 
 
 def load_report(config, folder):
@@ -246,7 +282,8 @@ def load_report(config, folder):
     for spec_row in specs:
         rows[spec_row["name"]] = Row(spec_row["name"], spec_row.get("about", spec_row["name"]), spec_row["figure"],
                                      spec_row.get("unit", ""), limit_text(spec_row), limit_text(spec_row, False),
-                                     spec_row.get("stretch", False))
+                                     spec_row.get("stretch", False), spec_row.get("at", {}), spec_row.get("corners", []),
+                                     spec_row.get("samples", 0))
     read_values(folder / "spec" / "values.csv", rows, corners)
 
     stretch_verdicts = {}
@@ -258,7 +295,7 @@ def load_report(config, folder):
     sources = {}
     for row in rows.values():
         figure = figures.get(f"spec.{row.name}")
-        everything = [value for _, _, value in row.values] + row.samples + ([row.statistic[2]] if row.statistic else [])
+        everything = [value for _, _, value in row.values] + row.samples + [value for *_, value in row.statistics]
         if row.measured and figure is None:
             raise ReportError(f"{where} has no figure spec.{row.name}, yet its values table has the row")
         if figure is not None and not any(abs(figure - value) <= 1e-6 * max(abs(value), 1e-9) for value in everything):
@@ -310,13 +347,13 @@ def spread(values):
 def readme_table(report):
     """The README's table: one column per corner, the mismatch set apart."""
     corners = [corner["name"] for corner in report.corners]
-    runs = " or ".join(str(count) for count in sorted({len(row.samples) for row in report.rows if row.samples}))
+    runs = " or ".join(str(count) for count in sorted({count for row in report.rows for count in row.sample_counts()}))
     mismatch_header = f"mismatch set ({runs} runs, typical)" if runs else "mismatch set"
     lines = ["| Row | Limit | " + " | ".join(corners) + f" | {mismatch_header} | Status |",
              "|---|---|" + "---|" * len(corners) + "---|---|"]
     for row in report.rows:
         cells = [spread(row.at_corner(corner)) for corner in corners]
-        mismatch = spread(row.samples + ([row.statistic[2]] if row.statistic else []))
+        mismatch = spread(row.samples + [value for *_, value in row.statistics])
         status = row.verdict
         if row.measured:
             status += " " + README_PHRASES.get(row.source, f"from the {row.source}")

@@ -1,10 +1,10 @@
-# Search logic through the stock flow on sky130hd
+# The IP's logic, search and sequencer, through the stock flow on sky130hd
 FLOW_SOURCE_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 
-export DESIGN_NAME = sar_cal
+export DESIGN_NAME = errand_logic
 export PLATFORM    = sky130hd
 
-export VERILOG_FILES = $(abspath $(FLOW_SOURCE_DIR)/../rtl/sar_cal.sv)
+export VERILOG_FILES = $(abspath $(addprefix $(FLOW_SOURCE_DIR)/../rtl/,errand_logic.sv stim_seq.sv sar_cal.sv))
 export SDC_FILE      = $(FLOW_SOURCE_DIR)/constraint.sdc
 
 # ABC reads the period in ps; the SDC's is in ns
@@ -20,10 +20,10 @@ export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan
-# The stock grid's met4 and met5 straps lie 27 um apart from 13.6 um in, so a 60 um core holds two
-# of each, and the cells fill under half of it.
-export DIE_AREA  = 0 0 70 70
-export CORE_AREA = 5 5 65 65
+# Routed, the cells take 5000 um2, half of a 100 um core, which holds four of each of the
+# stock grid's met4 and met5 straps (27 um apart from 13.6 um in).
+export DIE_AREA  = 0 0 110 110
+export CORE_AREA = 5 5 105 105
 export PLACE_DENSITY = 0.5
 
 # Hold repair

@@ -1,4 +1,4 @@
-"""Figures of the routed search logic from the detailed router's log and the corner timing reports."""
+"""Figures of the routed logic from the detailed router's log and the corner timing reports."""
 
 import re
 import sys

@@ -1,9 +1,9 @@
 #!/bin/sh
-# Search logic through the stock OpenROAD flow on sky130hd, then its slack at each Liberty corner
+# The IP's logic through the stock OpenROAD flow on sky130hd, then its slack at each Liberty corner
 set -eu
 
 # Folders
-test -f rtl/sar_cal.sv || { echo "error: run from the project's root" >&2; exit 1; }
+test -f rtl/errand_logic.sv || { echo "error: run from the project's root" >&2; exit 1; }
 : "${FLOW_HOME:?is not set}"
 : "${PDK_ROOT:?is not set}"
 root=$(pwd)
@@ -15,9 +15,10 @@ else
 fi
 mkdir -p "$run"
 run=$(cd "$run" && pwd)
-results=$run/results/sky130hd/sar_cal/base
-logs=$run/logs/sky130hd/sar_cal/base
-reports=$run/reports/sky130hd/sar_cal/base
+design=errand_logic
+results=$run/results/sky130hd/$design/base
+logs=$run/logs/sky130hd/$design/base
+reports=$run/reports/sky130hd/$design/base
 
 # Tools read and write no settings outside the run
 export HOME="$run/home"

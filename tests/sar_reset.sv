@@ -1,7 +1,8 @@
-// Reset test of the search logic. Reset is held from time 0 with the comparator output unknown,
-// then released between clock edges; every output of sar_cal is sampled at each falling clock edge
-// through reset and the search until DONE, and each output-cycle holding an X or Z bit is printed and
-// counted. The comparator's output stays unknown until its first clock.
+// Reset test of the IP's logic. Reset is held from time 0 with the comparator output and every other
+// input unknown, then released between clock edges with the host's inputs at known levels; every
+// output is sampled at each falling clock edge through reset and the search until DONE, and each
+// output-cycle holding an X or Z bit is printed and counted. The comparator's output stays unknown
+// until its first clock.
 
 `timescale 1ns / 1ps
 
@@ -15,19 +16,37 @@ module sar_reset;
   logic clk;
   logic rst_n;
   logic cmp;
-  logic [5:0] trim;
+  logic mode, stim, clip_det, wd;
+  logic [5:0] amp;
+  logic [7:0] pw;
+  logic [5:0] trim, amp_q;
   logic rel, en, run, cmp_clk, done;
+  logic dac_on, phase_c, phase_a, stage_hold, clamp, busy, clip;
 
-  sar_cal dut (
-      .clk    (clk),
-      .rst_n  (rst_n),
-      .cmp    (cmp),
-      .trim   (trim),
-      .rel    (rel),
-      .en     (en),
-      .run    (run),
-      .cmp_clk(cmp_clk),
-      .done   (done)
+  errand_logic dut (
+      .clk       (clk),
+      .rst_n     (rst_n),
+      .cmp       (cmp),
+      .mode      (mode),
+      .stim      (stim),
+      .amp       (amp),
+      .pw        (pw),
+      .clip_det  (clip_det),
+      .wd        (wd),
+      .trim      (trim),
+      .rel       (rel),
+      .en        (en),
+      .run       (run),
+      .cmp_clk   (cmp_clk),
+      .done      (done),
+      .amp_q     (amp_q),
+      .dac_on    (dac_on),
+      .phase_c   (phase_c),
+      .phase_a   (phase_a),
+      .stage_hold(stage_hold),
+      .clamp     (clamp),
+      .busy      (busy),
+      .clip      (clip)
   );
 
   // Clock
@@ -53,10 +72,14 @@ module sar_reset;
   endtask
 
   // Reset from time 0, released between edges
+  // The host and the analog blocks may drive anything while the POR holds reset; from the release
+  // the host holds current mode with STIM low, and the detector and the watchdog are quiet.
   initial begin
     rst_n = 1'b0;
+    {mode, stim, amp, pw, clip_det, wd} = 'x;
     repeat (RESET_CYCLES) @(posedge clk);
     #250 rst_n = 1'b1;
+    {mode, stim, amp, pw, clip_det, wd} = {1'b1, 1'b0, 6'd63, 8'd80, 1'b0, 1'b0};
   end
 
   // One sample a cycle, at the falling edge
@@ -70,6 +93,14 @@ module sar_reset;
       check_output("run", {5'b0, run}, 1'b1);
       check_output("cmp_clk", {5'b0, cmp_clk}, 1'b1);
       check_output("done", {5'b0, done}, 1'b1);
+      check_output("amp_q", amp_q, 1'b0);
+      check_output("dac_on", {5'b0, dac_on}, 1'b1);
+      check_output("phase_c", {5'b0, phase_c}, 1'b1);
+      check_output("phase_a", {5'b0, phase_a}, 1'b1);
+      check_output("stage_hold", {5'b0, stage_hold}, 1'b1);
+      check_output("clamp", {5'b0, clamp}, 1'b1);
+      check_output("busy", {5'b0, busy}, 1'b1);
+      check_output("clip", {5'b0, clip}, 1'b1);
       if (done === 1'b1) after_done++;
       if (after_done > AFTER_DONE_CYCLES || cycle >= RESET_CYCLES + TIMEOUT_CYCLES) begin
         // With every output known and no DONE, the window up to DONE was never covered

@@ -1,0 +1,3 @@
+* output_stage, extracted by Magic
+.subckt output_stage vm out en enb nb pb vdda vss
+.ends

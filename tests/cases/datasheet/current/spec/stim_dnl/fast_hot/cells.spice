@@ -1,0 +1,2 @@
+.subckt stim_dac out on onb nb pb vdda vss
+.ends
