@@ -6,6 +6,9 @@ Errand-Stim whole circuit: calibration at 3.0 V, offset after the supply rises t
 * Options
 * Gear integration keeps the comparator's decisions right near its threshold at these steps.
 .option method=gear
+* Devices whose terminals have not moved are not evaluated again: most of the circuit is idle in any
+* window of a whole-circuit run.
+.option bypass=1
 
 * Parameters
 * The search runs at the bottom of the supply range; the coupled supply then rises to the top of it
@@ -32,8 +35,28 @@ vclock clock_source 0 pulse(0 {vlogic} {tramp+0.5u} 5n 5n 495n 1u)
 rclock clock_source clk 50
 rinp vmid inp 1k
 
+* Host's current-mode inputs, held low: voltage mode
+vhost_low host_low 0 0
+rhost_mode host_low mode 1k
+rhost_stim host_low stim 1k
+rhost_amp5 host_low amp5 1k
+rhost_amp4 host_low amp4 1k
+rhost_amp3 host_low amp3 1k
+rhost_amp2 host_low amp2 1k
+rhost_amp1 host_low amp1 1k
+rhost_amp0 host_low amp0 1k
+rhost_pw7 host_low pw7 1k
+rhost_pw6 host_low pw6 1k
+rhost_pw5 host_low pw5 1k
+rhost_pw4 host_low pw4 1k
+rhost_pw3 host_low pw3 1k
+rhost_pw2 host_low pw2 1k
+rhost_pw1 host_low pw1 1k
+rhost_pw0 host_low pw0 1k
+
 * DUT
-xdut vdda 0 vlogic vmid ibias clk inp out done errand_stim
+xdut vdda 0 vlogic vmid ibias clk inp out done mode stim amp5 amp4 amp3 amp2 amp1 amp0
++ pw7 pw6 pw5 pw4 pw3 pw2 pw1 pw0 busy clip errand_stim
 
 * Electrode: access resistance, double layer, lead capacitance
 velectrode_sense out electrode 0
@@ -52,6 +75,9 @@ vconst_half_logic const_half_logic 0 {vlogic/2}
 * Control
 .control
 set num_threads=1
+* XSPICE's bridges would cut trtol from 7 to 1 for the whole circuit, which doubles the time points
+* without moving a figure of the logic's edges.
+set xtrtol=7
 tran 5n 130u 0 200n
 
 meas tran t_done when v(done)=v(const_half_logic) rise=1

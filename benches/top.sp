@@ -6,6 +6,9 @@ Errand-Stim whole circuit: power-up, calibration, release and a 20 mV input step
 * Options
 * Gear integration keeps the comparator's decisions right near its threshold at these steps.
 .option method=gear
+* Devices whose terminals have not moved are not evaluated again: most of the circuit is idle in any
+* window of a whole-circuit run.
+.option bypass=1
 
 * Parameters
 * VDDA, VMID and IBIAS reach their levels at tramp. VLOGIC starts tlogic later and rises over
@@ -19,6 +22,10 @@ Errand-Stim whole circuit: power-up, calibration, release and a 20 mV input step
 .param tstep={max(tramp, tlogic+tlogic_ramp)+70u}
 .param tstop={tstep+10u}
 .param step=20m
+* IBIAS reaches its 10 uA when VDDA's ramp passes bias_supply. By default it rises with VDDA over the
+* whole ramp; the host's stated power-up condition is bias_supply = 2.0 V.
+.param bias_supply={vdd}
+.param tbias={tramp*min(bias_supply, vdd)/vdd}
 * The control block reads these two as vectors, in microseconds, and hands its times to tran and
 * meas as strings such as "80u": a computed 8e-05 differs from 80u in the last bit, and that moves
 * the window averages in their seventh digit.
@@ -35,7 +42,7 @@ rvmid vmid_source vmid 10
 
 * Bias, clock, input
 * CLK comes from a host on VLOGIC, so it starts half a cycle after VLOGIC is up.
-ibias 0 ibias_source pwl(0 0 {tramp} 10u)
+ibias 0 ibias_source pwl(0 0 {tbias} 10u)
 ribias_shunt ibias_source 0 100meg
 vibias_sense ibias_source ibias 0
 vclock clock_source 0 pulse(0 {vlogic} {tlogic+tlogic_ramp+0.5u} 5n 5n 495n 1u)
@@ -43,8 +50,28 @@ rclock clock_source clk 50
 vinp inp_source 0 pwl(0 0 {tramp} {vdd/2} {tstep} {vdd/2} {tstep+5n} {vdd/2+step})
 rinp inp_source inp 1k
 
+* Host's current-mode inputs, held low: voltage mode
+vhost_low host_low 0 0
+rhost_mode host_low mode 1k
+rhost_stim host_low stim 1k
+rhost_amp5 host_low amp5 1k
+rhost_amp4 host_low amp4 1k
+rhost_amp3 host_low amp3 1k
+rhost_amp2 host_low amp2 1k
+rhost_amp1 host_low amp1 1k
+rhost_amp0 host_low amp0 1k
+rhost_pw7 host_low pw7 1k
+rhost_pw6 host_low pw6 1k
+rhost_pw5 host_low pw5 1k
+rhost_pw4 host_low pw4 1k
+rhost_pw3 host_low pw3 1k
+rhost_pw2 host_low pw2 1k
+rhost_pw1 host_low pw1 1k
+rhost_pw0 host_low pw0 1k
+
 * DUT
-xdut vdda 0 vlogic vmid ibias clk inp out done errand_stim
+xdut vdda 0 vlogic vmid ibias clk inp out done mode stim amp5 amp4 amp3 amp2 amp1 amp0
++ pw7 pw6 pw5 pw4 pw3 pw2 pw1 pw0 busy clip errand_stim
 
 * Electrode: access resistance, double layer, lead capacitance
 velectrode_sense out electrode 0
@@ -65,6 +92,9 @@ vconst_half_logic const_half_logic 0 {vlogic/2}
 * Control
 .control
 set num_threads=1
+* XSPICE's bridges would cut trtol from 7 to 1 for the whole circuit, which doubles the time points
+* without moving a figure of the logic's edges.
+set xtrtol=7
 set stop = "$&stop_us"
 tran 5n {$stop}u 0 200n
 

@@ -13,9 +13,15 @@ xclear_p clear armed vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad
 * clock into VDDA
 * Cross-coupled, as level_up, so it draws no current at either level; parked with both sides high
 * while disarmed, which holds both ramps at VDDA.
-xclock_inverter_n clock_inverted clk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xclock_inverter_p clock_inverted clk vlogic vlogic sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ about 0.6 V overdrive at 1.71 V, ss, cold
-xpull_not_clock shifted_not_clock clk pull_not_clock vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 0.75 V overdrive at 1.71 V, ss, cold
+* CLK is gated by arm on VLOGIC, so a disarmed watchdog sees no clock edge at all: the free-running
+* clock then costs the whole circuit's transient nothing here.
+xclock_gate_n1 clock_inverted clk clock_gate_stack vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xclock_gate_n2 clock_gate_stack arm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xclock_gate_p1 clock_inverted clk vlogic vlogic sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ about 0.6 V overdrive at 1.71 V, ss, cold
+xclock_gate_p2 clock_inverted arm vlogic vlogic sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xclock_gated_n clock_gated clock_inverted vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xclock_gated_p clock_gated clock_inverted vlogic vlogic sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xpull_not_clock shifted_not_clock clock_gated pull_not_clock vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 0.75 V overdrive at 1.71 V, ss, cold
 xpull_not_clock_gate pull_not_clock armed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xpull_clock shifted_clock clock_inverted pull_clock vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xpull_clock_gate pull_clock armed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -123,6 +129,8 @@ cw_idle_sense idle_sense vss 3f
 cw_armed armed vss 10f
 cw_clear clear vss 3f
 cw_clock_inverted clock_inverted vss 2f
+cw_clock_gate_stack clock_gate_stack vss 1f
+cw_clock_gated clock_gated vss 2f
 cw_shifted_not_clock shifted_not_clock vss 3f
 cw_shifted_clock shifted_clock vss 3f
 cw_clock_high clock_high vss 3f

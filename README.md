@@ -1,10 +1,13 @@
 # Errand-Stim
 
-Errand-Stim is a voltage-mode stimulation driver for an implantable nerve-bridge chip on SKY130. It
-drives a cuff electrode with ten times its input about mid-rail, from a 3.0 to 5.0 V coupled supply
-over -20 to 85 C. At power-up it trims its own input offset against the comparator's view of VM,
-with the electrode held at high impedance, and only then releases its output, so that the electrode
-sees 10 mV of DC or less.
+Errand-Stim is a stimulation driver for an implantable nerve-bridge chip on SKY130. In its voltage
+mode it drives a cuff electrode with ten times its input about mid-rail, from a 3.0 to 5.0 V coupled
+supply over -20 to 85 C. At power-up it trims its own input offset against the comparator's view of
+VM, with the electrode held at high impedance, and only then releases its output, so that the
+electrode sees 10 mV of DC or less. With MODE high it delivers charge-balanced biphasic current
+pulses instead: a cathodic phase, a gap and an anodic phase of the same width and current (8 uA a
+code, up to 504 uA), after which the calibrated amplifier holds OUT at VMID and draws what is left on
+the electrode's double layer back out.
 
 The signal path is a complementary-input preamplifier, a common-source main stage with complementary
 loads and a rail-to-rail output stage. The output stage is what sets the design apart: each large
@@ -21,15 +24,20 @@ each output device limits the output current to about 5 mA.
         S_short┘      (-) ◄── INN                                     ▲
                        │                                              │
              trim DAC ─┤                                              │
-             (6 bits)  └─► main stage ── VM ──► output stage ─────────┴──► electrode
-                           C_VM, S_vm    │      OTA_N → MP, OTA_P → MN,
-                                         │      current limiter
-                              StrongARM ◄┘ (VM against VMID)
-                                  │
- CLK ──► search logic ◄── down shifter
- (VLOGIC)    │
-             └── trim, clamp, enable, run, comparator clock ──► up shifters (VDDA)
+             (6 bits)  └─► main stage ── VM ──► output stage ─────────┼──► electrode
+                           C_VM, S_vm    │      OTA_N → MP, OTA_P → MN,│
+                                         │      current limiter        │
+                              StrongARM ◄┘ (VM against VMID)           │
+                                  │              stim_dac: NMOS array ─┤ S_c (cathodic)
+                                  │              PMOS 1:1 mirror ──────┘ S_a (anodic)
+                                  │              compliance detector on OUT
+ CLK ──► search logic ◄── down shifter ◄──────── clip
+ (VLOGIC) stim sequencer ◄── MODE, STIM, AMP, PW; ──► BUSY, CLIP, DONE
+             │
+             └── trim, clamp, enable, run, comparator clock, AMP, array on,
+                 S_c, S_a, stage hold ──► up shifters (VDDA)
  POR, VLOGIC flag, preamp tail flag ──► logic reset; calibration held in VDDA
+ clock watchdog (VDDA, no clock) ──► mode's shifters held off, stage back to holding OUT at VMID
 ```
 
 ## Results
@@ -163,15 +171,21 @@ These are from `signoff sim signoff/errand_stim.toml model` at each corner on 20
 output stage extracted; the codes from the model). The neutral code assumes that the main stage weighs
 a unit on either read node alike, which the bench does not measure.
 
-The logic has three more benches. `sar_bench` (`tests/sar_bench.sh`) is a self-checking
-SystemVerilog bench around the model, with 21 cases in `tests/cases/sar_bench/`: offsets across the
-trim range and beyond both ends, a comparator deciding wrongly near zero, a reset in the middle of a
-search and a clock that stops and restarts. It checks the sequence (16 waiting edges, five cycles a
-bit, enable then release), the final code against the ideal one within one code, and that the
-electrode sees no current before DONE, and prints `failures = N`. `sar_reset` (`tests/sar_reset.sh`)
-holds reset from time 0 in Icarus with the comparator's output unknown, and counts every output of
-the logic that is X or Z in any cycle until DONE. `sar_flow` (`flow/sar_flow.sh`) takes
-`rtl/sar_cal.sv` through the stock OpenROAD flow on sky130hd to a routed block, with the slow (ss,
+The logic has four more benches. `sar_bench` (`tests/sar_bench.sh`) is a self-checking
+SystemVerilog bench of the search around the model, with 21 cases in `tests/cases/sar_bench/`:
+offsets across the trim range and beyond both ends, a comparator deciding wrongly near zero, a reset
+in the middle of a search and a clock that stops and restarts. It checks the sequence (16 waiting
+edges, five cycles a bit, enable then release), the final code against the ideal one within one
+code, and that the electrode sees no current before DONE, and prints `failures = N`. `stim_bench`
+(`tests/stim_bench.sh`) is the stim sequencer's self-checking bench, with the search beside it, over
+38 cases in `tests/cases/stim_bench/`: PW 1, 2, 80 and 255, AMP and PW changed in every phase and in
+the gap, STIM while BUSY, before DONE and with MODE low, MODE changed during a pair, compliance trips
+on several cycles of either phase, the clock stopped in each phase and in the gap (with a model of
+the watchdog), and a reset in the middle of a pair. It checks every edge against a reference of the
+sequence written in the bench. `sar_reset` (`tests/sar_reset.sh`) holds reset from time 0 in Icarus
+with the comparator's output and the host's inputs unknown, and counts every output of the logic
+(`rtl/errand_logic.sv`) that is X or Z in any cycle until DONE. `sar_flow` (`flow/sar_flow.sh`)
+takes the logic through the stock OpenROAD flow on sky130hd to a routed block, with the slow (ss,
 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners, a 5% derate and the 1 MHz clock, and
 prints the router's violations and the setup and hold slack at each corner from OpenSTA on the
 routed database, one corner at a time.
@@ -185,13 +199,19 @@ the same reader as the table of results above.
 |---|---|---|---|
 | VDDA | supply | 3.0 to 5.0 V | analog supply |
 | VSS | supply | 0 V | ground |
-| VLOGIC | supply | 1.8 V | search logic and the low side of the level shifters |
+| VLOGIC | supply | 1.8 V | search logic, stim sequencer and the low side of the level shifters |
 | VMID | input | VDDA/2 | mid-rail reference from the host, low impedance |
 | IBIAS | input | VDDA | 10 uA into the pin (the pin sits near 2.3 V) |
-| CLK | input | VLOGIC | 1 MHz search clock |
+| CLK | input | VLOGIC | 1 MHz clock of the search and the stim sequencer |
 | INP | input | VDDA | signal about VMID |
 | OUT | output | VDDA | electrode drive, 0.3 V to VDDA - 0.3 V |
 | DONE | output | VLOGIC | calibration finished and output released |
+| MODE | input | VLOGIC | 0: voltage mode, 1: biphasic current mode |
+| STIM | input | VLOGIC | a rising edge starts one pulse pair in current mode |
+| AMP[5:0] | input | VLOGIC | phase current, 8 uA a code, 504 uA at code 63 |
+| PW[7:0] | input | VLOGIC | phase width in CLK cycles, 1 to 255 |
+| BUSY | output | VLOGIC | a pulse pair or its balancing is running |
+| CLIP | output | VLOGIC | the compliance detector tripped or the clock stopped during the last pair, until the next accepted STIM |
 
 ## Operation
 
@@ -204,6 +224,47 @@ The bit is set with VM clamped, VM then integrates the residual offset for four 
 comparator fires in the last of them; the bit is cleared if VM ended above VMID. After the sixth bit
 the output stage is enabled with VM still clamped, and on the next cycle VM is released, the input
 is handed from S_short to S_in and DONE rises, 48 cycles after the logic's reset ends.
+
+## Current mode
+
+The current mode uses one NMOS array of 63 units of 8 uA, a copy of IBIAS, for both phases. The
+array runs without a break from a 4-cycle settling lead to the end of the anodic phase. In the lead
+and the gap it is steered into the diode of a 1:1 cascoded PMOS mirror, whose output goes to a
+dummy; in the cathodic phase it sinks from OUT, and in the anodic phase the mirror sources into OUT.
+The array's own errors therefore cancel in the balance, and only the mirror's ratio and the
+steering edges separate the two phases. For the whole pair the output stage is disabled with VM
+clamped (S_fb opens with it), then enabled with VM still clamped and, one cycle later, released, so
+that the calibrated amplifier holds OUT at VMID and discharges the double layer through the
+electrode's access resistance. Between pairs the amplifier's input rests on VMID.
+
+| Step | CLK cycles |
+|---|---|
+| STIM's rising edge is synchronised and accepted (AMP and PW latched, BUSY rises, stage held, VM clamped) | third edge after STIM rises |
+| settling lead, array into the PMOS mirror | 4 |
+| cathodic phase, array to OUT | PW, or fewer where the compliance detector trips |
+| gap, array into the PMOS mirror | 8 |
+| anodic phase, mirror to OUT | as many as the cathodic phase ran |
+| output stage enabled, VM still clamped | 1 |
+| balancing, VM released, OUT held at VMID | 512, then BUSY falls |
+
+A compliance detector watches OUT while the array is on and trips about 0.35 to 0.45 V from either
+rail, before the current has fallen 1%. A trip ends the cathodic phase two cycles later (its output
+is synchronised) and the anodic phase gets the same count, so a pair that runs out of compliance
+stays balanced. A clock watchdog in the VDDA domain, armed while the array is on, trips about 3 us
+after the last CLK edge if the clock stops at either level. It forces the mode's up shifters to
+their safe state (array and phases off) and hands the output stage back to the search logic's
+enable and release, which hold OUT at VMID, all without a clock. When the clock returns the
+sequencer abandons the pair and runs its balancing. Either trip raises CLIP.
+
+### Driving a pulse pair
+
+The host raises MODE once DONE is high, sets AMP and PW, and raises STIM. The sequencer reads MODE
+only while BUSY is low, so a change of mode never cuts a pair. AMP and PW are latched on the
+accepting edge, the third CLK edge after STIM rises (the fourth if STIM misses a synchroniser's
+setup time), and may change freely after BUSY has risen. STIM is ignored while BUSY is high, before
+DONE, while MODE is low and with PW at 0. CLIP reports a pair shortened by the compliance detector
+(a trip in the anodic phase is reported too) or ended by the watchdog, until the next accepted
+STIM. A host that fires the next pair on BUSY's fall starts it with the double layer balanced.
 
 ## Using it
 
@@ -221,17 +282,17 @@ make test    # builds everything and runs signoff run on each configuration in s
 
 `make test` first runs the short tests of the project's own scripts (`make unit`). `make plots`
 remakes the plots (the layout's through KLayout's Python module), and `make datasheet` the datasheet
-from the last `make test`. `make ramps`, `make crossings`, `make model-sweep` and `make model-settle`
-are the recorded runs of Recorded runs, which CI does not run. CI runs `.ci/run`,
+from the last `make test`. `make ramps`, `make crossings`, `make pairs`, `make model-sweep` and
+`make model-settle` are the recorded runs of Recorded runs, which CI does not run. CI runs `.ci/run`,
 which installs what is missing and calls `make test`.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| cells/ | one hand-written subcircuit a block; `errand_stim` is the top, `amplifier` the released amplifier |
+| cells/ | one subcircuit a block, hand-written except `stim_dac`, which `cells/stim_dac.py` writes from its sizes; `errand_stim` is the top, `amplifier` the released amplifier |
 | benches/ | ngspice decks, one a figure family, each printing `name = number` |
-| rtl/ | the search logic and its d_cosim wrapper |
+| rtl/ | the logic (`errand_logic`: the search `sar_cal` and the stim sequencer `stim_seq`) and its d_cosim wrapper |
 | model/ | the real-number model, its calibration, sweep and settling benches, and the model bench |
 | flow/ | the logic's run through the stock OpenROAD flow: script, settings and constraints |
 | tests/ | the logic's benches, the short tests of the project's scripts, and their cases |

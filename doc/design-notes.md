@@ -205,3 +205,89 @@ minimum width, both edges still flipped at every corner against 5.0 V (shifters 
 are starved by their stacked hold devices. Neither was kept. The planted circuit faults are the
 POR's sense device at L 0.8 instead of 8 (caught by por_release) and the trim DAC's tail copy drawn
 in parallel (caught by offset_after_cal).
+
+## Current mode
+
+**The first watchdog's timing followed VDDA** (watchdog, typical and slow_cold, schematic, scratch
+runs). Its ramp capacitors were charged from short PMOS copies of pb, with an NMOS threshold: the
+ramp ran at 0.8 to 1.1 uA instead of 0.5 uA and the trip came at 2.18 us at typical, and a w=2 l=2
+copy that gave 1.1 uA at 3.3 V gave 7.2 uA at 5.0 V with its drain near ground. The ramps now
+discharge MIM capacitors hung from VDDA through sixteen series NMOS units of the bias reference's
+own size from nb (0.50 to 0.57 uA over the corners at 3.0 and 5.0 V), and the threshold is a long
+PMOS against an NMOS stack from nb, 1.64 to 1.82 V below VDDA. A narrow, short PMOS copy of pb with a
+large Vsd can carry several times its nominal current at 5.0 V, which is worth keeping in mind
+for the other blocks that copy pb.
+
+**The watchdog's clock and arm inputs drew static current** (same runs). They were shifted to VDDA
+by an NMOS against a pb load. CLK now goes through a cross-coupled shifter that is switched off and
+parked while the watchdog is disarmed, and the arm input's load is a w=1 l=8 PMOS at 0.1 uA, which
+clears the latch in 88 to 185 ns.
+
+**The trip came at 3.95 us at slow_cold** with a 1.0 pF ramp capacitor, close to the 5 us bound
+once the shifters and the DAC follow. The capacitor is now 21 by 21 um (0.9 pF): 2.50 to 3.66 us
+over the corners and the crossings.
+
+**The whole-circuit run took about three times its old CPU time** (top, typical, output stage
+extracted, one thread, on a loaded machine): 9051 time points against 5165 before the mode's blocks
+were added, with ngspice's `rusage all`. Without the watchdog the same run took 5406 time points,
+so most of the increase came from its clock input, which toggled on every CLK edge even while
+disarmed and kicked the floating nodes of the gated shifter behind it. CLK now passes a NAND with
+arm on VLOGIC, so a disarmed watchdog sees no edge: 6854 time points, and the watchdog bench gives
+the same trip times (3.06 and 3.05 us at typical).
+
+**The sequencer bench's detector model dropped anodic trips.** The tripped phase was read through
+the loop index inside a `fork ... join_none`, after the loop had moved on, so an anodic trip became
+a 10 ns pulse that the synchroniser never saw. The detector model is now a process started by an
+event, with its phase set before the trigger.
+
+**The first timing constraint gave the sequencer negative slack** (OpenSTA on a Yosys netlist, before
+the flow). The path from the watchdog's input to the phase outputs, which falls without a clock,
+had its 500 ns bound eaten by the 500 ns output delay. It now has a one-period bound.
+
+**The sequencer cleared CLIP when MODE went low.** Its first cut cleared every output of the mode in
+voltage mode, CLIP included, so a host that switched back to voltage mode after a clipped pair lost
+the report. CLIP now holds until the next accepted STIM, as the mode's sequence says, and the case
+that expected the old behaviour expects the new one.
+
+**The DAC's full scale read 10.6% high at fast_hot** (stim_dnl, schematic, scratch run). The PMOS
+copies of pb that feed its reference ran at up to 4 V of drain voltage against about 1.2 V at the
+bias block's own reference. A cascode now holds their drains one reference Vsg below VDDA: full
+scale is 498 to 504 uA over the corners.
+
+**The mirror's input read 0.65% above the array at fast_hot.** At 3.7 V of drain voltage, impact
+ionisation in the idle cascodes drew about 3 uA of substrate current from the mirror's diode. An
+NMOS level device between the mirror and the idle cascodes keeps them under about 2.6 V, and the
+idle and cathodic currents now agree within 0.1%.
+
+**The sink lost 0.5% from OUT at VMID to 0.6 V** (stim_compliance, schematic). The per-unit
+cascodes were L 0.5, with too little output resistance. They are now per-bit cascodes of 16 um and
+L 2 a unit, and the loss is 0.07 to 0.09%.
+
+**The PMOS mirror's ratio rose 0.7% at fast_hot.** Drain-induced barrier lowering in L 0.5 cascodes
+moved the mirror's drains, and the mirror devices sat near triode at 0.23 V. The cascode bias now
+puts the mirror's drains 0.32 to 0.41 V from VDDA at full scale, and the ratio at VMID is within 0.1%
+at codes 1 and 63 at every corner.
+
+**Every anodic phase at code 1 lost 0.25 pC** (stim_dac, typical, schematic). A switch under a
+fixed-gate PMOS cascode left the cascode's source floating just below conduction, and each phase
+paid for the step back. The mirror is now steered by its cascodes' gates, so its drain never
+moves. In the same way the NMOS OUT cascodes' gate line, pulled to 0 when `on` fell, took 0.3 pC
+from OUT through its overlap at the end of every anodic phase; it is now held by a switch that
+opens with `on`. An unused bit's OUT cascode is held off, because its units' switches still move
+with `sink` and their charge came back from OUT through a live cascode (+0.06 pC at code 1).
+
+**Code 1 at PW 1 and 2 misses the 1% charge mismatch** (stim_dac at fast_hot: 3.66% and 1.98%, 0.30
+and 0.32 pC; the 20-run set at typical: 1.69% and 1.08% worst). Every other case is 0.92% or less.
+About -0.08 pC of it comes from the anodic cascode's gate edge, which kicks the mirror's cascode
+bias by 35 mV (measured on the cascode's own current at typical); doubling the bias node's hold
+capacitor and a four times stronger gate driver did not move it. At fast_hot a further error grows
+with PW (3.4 pC at code 1 and PW 80, about 43 nA on OUT during the pair), which may be the disabled
+output stage's leakage at 85 C; that was not checked. Both stay listed in signoff/pending.
+
+**The compliance bench took over 11 minutes a run** as a DC sweep of OUT, with gmin stepping at
+every point. It now ramps OUT slowly in a transient (about 15 s) with Gear integration, since the
+trapezoidal rule rang at the control edges.
+
+**The compliance detector's source side read high at 0.5 V below VDDA at fast_hot**, tripping 0.52 V
+from the rail. Its sense device went from 40 to 4 um: the trip is 0.35 to 0.45 V from either rail
+with the current 0.86% or less below its value at VMID.
