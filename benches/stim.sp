@@ -23,7 +23,10 @@ Errand-Stim whole circuit: power-up, calibration, current mode, one biphasic pai
 .param amp_gap=32
 .param pw_gap=40
 .param tmode=80u
-.param tstim=120u
+.param tstim=400u
+* The pair waits 3.5 time constants of the electrode (91 us) after the release, so that the double
+* layer has settled to the calibrated offset before it is read; from 50 us after the release the
+* settling alone moved it by over 1 mV at slow_cold.
 .param tset={tstim-2u}
 .param pairs=1
 .param tchange={tstim+(6.5+pw+4)*1u}
@@ -34,6 +37,7 @@ Errand-Stim whole circuit: power-up, calibration, current mode, one biphasic pai
 .func bit(x, w) {floor(x/w) - 2*floor(x/(2*w))}
 .csparam stop_us={tstop*1e6}
 .csparam change_us={tchange*1e6}
+.csparam host_changes={abs(amp_gap-amp)+abs(pw_gap-pw) > 0 ? 1 : 0}
 .csparam tmode_us={tmode*1e6}
 .csparam tstim_us={tstim*1e6}
 .csparam second_us={tsecond*1e6}
@@ -163,9 +167,13 @@ if t_busy_fall < t_a_fall
   echo error: BUSY never fell after the pair
   quit 1
 end
-if (change_us * 1e-6 < t_c_fall) or (change_us * 1e-6 > t_a_rise)
-  echo error: the host's change of AMP and PW missed the gap
-  quit 1
+* A compliance trip shortens the cathodic phase and moves the gap, so a pair whose host holds AMP
+* and PW needs no such check.
+if host_changes > 0
+  if (change_us * 1e-6 < t_c_fall) or (change_us * 1e-6 > t_a_rise)
+    echo error: the host's change of AMP and PW missed the gap
+    quit 1
+  end
 end
 let cathodic_us = (t_c_fall - t_c_rise) * 1e6
 let anodic_us = (t_a_fall - t_a_rise) * 1e6

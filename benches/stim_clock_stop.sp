@@ -18,7 +18,10 @@ Errand-Stim whole circuit: CLK stops in a full-scale cathodic phase; the watchdo
 .param amp=63
 .param pw=80
 .param tmode=80u
-.param tstim=120u
+.param tstim=400u
+* The pair waits 3.5 time constants of the electrode (91 us) after the release, so that the double
+* layer has settled to the calibrated offset before it is read; from 50 us after the release the
+* settling alone moved it by over 1 mV at slow_cold.
 .param tset={tstim-2u}
 .param tcut={tstim+16.25u}
 .param tstop={tcut+510u}

@@ -271,9 +271,11 @@ STIM. A host that fires the next pair on BUSY's fall starts it with the double l
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, GNU make,
 g++ and Python 3, the SKY130 PDK under `$PDK_ROOT`, OpenROAD with its stock flow under `$FLOW_HOME`,
 and `signoff`, the project's sign-off command, which runs netgen and KLayout for the drawn stage.
-Only a run whose last line is SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS
-today. `signoff/pending` lists what is still open with its reason: one recorded run, outside CI,
-misses (`ramp_bias`, under Recorded runs).
+Only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` lists what is still
+open, each with its reason and figure, and `signoff run` ends SIGNOFF OPEN while any of it fails:
+the current mode's rows that miss at some corner, the CI and CPU time of the current mode's long
+runs, and the recorded power-up runs outside the host's stated conditions (`ramp_bias`,
+`vlogic_late`, under Recorded runs).
 
 ```
 make top     # builds the logic library and runs the whole circuit at typical, printing its figures

@@ -291,3 +291,20 @@ trapezoidal rule rang at the control edges.
 **The compliance detector's source side read high at 0.5 V below VDDA at fast_hot**, tripping 0.52 V
 from the rail. Its sense device went from 40 to 4 um: the trip is 0.35 to 0.45 V from either rail
 with the current 0.86% or less below its value at VMID.
+
+**A whole-circuit run in current mode takes about 35 time points a microsecond** (stim_clock_stop,
+typical, output stage extracted, ngspice's `rusage all` and the saved time axis). The run's nodes
+step by step alternate in sign at every time point, most of all the floating nodes of switched-off
+stacks (the held shifters' inner nodes, the DAC's taps and bias lines with the array off), some a
+few tens of mV beyond a rail, and the truncation error keeps the step near 30 ns even with the clock
+stopped. `set xtrtol=7` (XSPICE would otherwise cut trtol to 1 for the whole circuit) and
+`.option bypass=1` took the voltage-mode top run from 6854 to 3919 time points and from 143 to 40 s
+of analysis on a loaded machine, with the same code, offset (0.2146 against 0.2153 mV) and
+release peak, so every whole-circuit deck now sets both. The current-mode runs still cost 8 to 20
+minutes of CPU each, over the 5 minutes budgeted for one pulse run (Recorded runs, CPU budget).
+The stim_dac block bench keeps the default: bypass moved its code-1 charge error by 0.013 pC.
+
+**The double layer was still settling from the release when the pair started** (stim_clock_stop,
+slow_cold, output stage extracted). With STIM 50 us after the release, the residual read 1.41 mV
+at slow_cold, where the calibrated offset put 2.5 mV on OUT and the double layer had covered only
+half of its way to it. The pair now starts 330 us (3.5 time constants) after the release.
