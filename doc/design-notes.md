@@ -308,3 +308,9 @@ The stim_dac block bench keeps the default: bypass moved its code-1 charge error
 slow_cold, output stage extracted). With STIM 50 us after the release, the residual read 1.41 mV
 at slow_cold, where the calibrated offset put 2.5 mV on OUT and the double layer had covered only
 half of its way to it. The pair now starts 330 us (3.5 time constants) after the release.
+
+**The long pair's run stopped on the bench's own gap check** (stim at PW 255, slow_cold, output
+stage extracted). The bench checks that the host's change of AMP and PW falls in the gap, with the
+gap's place computed from PW; a compliance trip ends the cathodic phase early and moves the gap, so
+the check failed a pair that had run correctly, after 40 minutes. The check now applies only where
+the host changes AMP or PW.

@@ -1,24 +1,78 @@
 # Recorded runs
 
-These runs are made once and recorded here rather than run in CI. All of them were made on
-2026-12-25 with the cells, benches and layout of this change. Every figure below, except those under
-Model records, comes from transistors, with the output stage simulated from its extracted layout
-(capacitance only) and the other blocks from their schematics with estimated wire loads. Each table names the run that made
-its figures, by the label that `signoff sim` gives it.
+These runs are made once and recorded here rather than run in CI. Every figure below, except those
+under Model records, comes from transistors, with the output stage simulated from its extracted
+layout (capacitance only) and the other blocks from their schematics with estimated wire loads. Each
+table names the run that made its figures, by the label that `signoff sim` gives it, and says
+whether it was made with the current mode's blocks in the circuit (this change) or before them.
 
 ## CPU budget
 
-The plan's budget is the CPU time of one whole-circuit run on one thread, under 2 minutes, and the
-wall time of CI under 30 minutes on 8 cores.
+The voltage mode's budget is the CPU time of one whole-circuit run on one thread, under 2 minutes,
+and the current mode's is one whole-circuit pulse run (power-up, calibration, one pair at code 63 and
+PW 80 and its 512 cycles of balancing) under 5 minutes; CI's wall time is budgeted at 20 minutes on
+8 cores. The CPU times of this change's runs are ngspice's own analysis time (`rusage`), taken from
+the runs named, which ran with seven to thirteen other runs on the machine's 8 cores.
 
 | Run | Figure | Budget |
 |---|---|---|
-| `signoff sim signoff/errand_stim.toml top --corner typical --samples 0`, timed by `/usr/bin/time` | 54.5 s user and 1.7 s sys, 56 s of wall time | 2 minutes |
-| `bash .ci/run` in a clean clone with an empty HOME, on 8 cores, with the model bench, the logic's benches and flow and four planted faults | 10 min 31 s of wall time (65 min 46 s user), ending SIGNOFF PASS for errand_stim and for output_stage | 30 minutes |
+| `signoff sim signoff/errand_stim.toml top --corner typical --samples 0`, timed by `/usr/bin/time`, beside the eight runs of a CI run | 129.5 s user and 2.5 s sys, 188 s of wall time | 2 minutes |
+| stim at typical (`signoff sim signoff/errand_stim.toml stim --corner typical`, from STIM 330 us after the release) | 1908 s of analysis; 1715 s at slow_cold and 1785 s at fast_hot | 5 minutes |
+| stim at PW 255, typical | ENTER_LONG | none of its own |
+| stim_clock_stop at typical, slow_cold and fast_hot | 868, 894 and 866 s of analysis | none of its own |
+| `bash .ci/run` in a clean clone with an empty HOME, on 8 cores | ENTER_CI | 20 minutes |
+
+The top run misses its budget by 10 s on that loaded machine, and the pulse runs miss theirs by six
+times: the whole circuit takes about 35 time points a
+microsecond in current mode, clock or no clock (Design notes, Current mode), and a pulse run is a
+millisecond long. The misses are listed in signoff/pending (`top_cpu`, `stim_cpu`, `ci_time`).
 
 ## Ramps
 
-### What was run
+### Under the host's stated power-up condition
+
+The host states that IBIAS is at its 10 uA once VDDA passes 2.0 V (Errand-Stim architecture,
+Power-up conditions). The top bench's `bias_supply` sets the point of VDDA's ramp at which IBIAS
+reaches 10 uA; `make ramps` now runs the 20 us and the 1 ms ramp at each corner with
+`bias_supply=2.0`, with the circuit of this change:
+
+```
+signoff sim runs/ramps.toml top --corner typical,slow_cold,fast_hot --at tramp=20u,1m --at bias_supply=2.0 --samples 0 --out build/runs/ramps_bias_up -j 6
+```
+
+On 2026-12-25 the three 20 us runs came from that command. Its three 1 ms runs ran out of the
+configuration's time-out of that day (30 minutes, with 14 runs on the 8 cores and these at the
+lowest priority), so they were made again with a time-out of 60 minutes, which runs/ramps.toml now
+has:
+
+```
+signoff sim runs/ramps.toml top --corner typical,slow_cold,fast_hot --at tramp=1m --at bias_supply=2.0 --samples 0 --out build/runs/ramps_bias_up_1m -j 3
+```
+
+Each took about 18 minutes of wall time beside eight other whole-circuit runs.
+
+| Run | VDDA ramp | cal_time_us | offset_mv | code | release_peak_mv | release_charge_nc | pre_release_peak_mv | done_before_release_v | reset_release_supply_v | done_supply_v |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typical_bias_supply_2.0_tramp_20u (reference) | 20 us | 51.32 | 0.214 | 31 | 11.60 | 0.0069 | 2.594 | 0.240 | 2.679 | 3.300 |
+| typical_bias_supply_2.0_tramp_1m | 1 ms | -53.59 | 0.261 | 31 | 11.00 | 0.0111 | 0.312 | 0.239 | 2.658 | 2.823 |
+| slow_cold_bias_supply_2.0_tramp_20u (reference) | 20 us | 49.50 | 2.061 | 32 | 8.711 | 0.0378 | 5.152 | 0.385 | 2.727 | 3.000 |
+| slow_cold_bias_supply_2.0_tramp_1m | 1 ms | -44.50 | 2.143 | 32 | 8.398 | 0.0446 | 0.157 | 0.382 | 2.718 | 2.866 |
+| fast_hot_bias_supply_2.0_tramp_20u (reference) | 20 us | 57.50 | 1.412 | 30 | 16.60 | 0.0284 | 2.038 | 0.125 | 3.542 | 5.000 |
+| fast_hot_bias_supply_2.0_tramp_1m | 1 ms | -8.50 | 1.537 | 30 | 12.67 | 0.0263 | 0.413 | 0.122 | 2.709 | 2.957 |
+
+Each 1 ms ramp ends at the same code as its 20 us reference, and every figure meets its row (a
+negative cal_time_us means DONE before the supply's source reached 3.0 V). With IBIAS up by 2.0 V
+the fast_hot run leaves reset at 2.71 V instead of 2.12 V, inside the POR's 2.4 to 2.9 V, and its
+offset is 1.54 mV instead of 6.66 mV.
+
+### Outside the stated conditions, before the current mode
+
+The runs below are the records of the previous change, made before the current mode's blocks were
+added; `make ramps` still runs them (with IBIAS rising with VDDA, and with VLOGIC late), and they
+were not repeated with this change's circuit. Both misses are outside the host's stated conditions
+and stay listed in signoff/pending as `ramp_bias` and `vlogic_late`.
+
+#### What was run
 
 `make ramps` runs the whole-circuit bench top six times. The bench's `tramp` sets the time VDDA
 takes to rise, and VMID and IBIAS rise with it. VLOGIC rises over its own 20 us, starting `tlogic`
@@ -52,7 +106,7 @@ signoff sim runs/ramps.toml top --corner slow_cold --at vdd=5.0 --at tlogic=0,20
 and took 6 min 55 s on 4 cores, beside the crossings on the other four. The run times in the
 table are wall times on that loaded machine, from the run folders' file times.
 
-### Figures
+#### Figures
 
 All figures are from `make ramps` on 2026-12-25, output stage extracted.
 
@@ -69,7 +123,7 @@ A negative cal_time_us means that DONE rose before the supply's source reached 3
 DONE before release comes in every run while VLOGIC itself is still rising, at 0.2 to 0.65 V,
 too low a supply for the kit's buffer that drives DONE to hold its output at ground.
 
-### Checks
+#### Checks
 
 Each check is judged here from the figures above. For the two 1 ms runs `signoff sim` gave no row
 verdict on cal_time and pre_release_peak, since it reads a negative time and a peak under 0.2 mV as
@@ -81,7 +135,7 @@ likely sign or unit errors.
 | fast_hot_tramp_1m | met, 6.658 mV | met, DONE 125.5 us before 3.0 V | missed, 32 against 30 | met, 0.105 mV | met, 0.122 V | failed |
 | slow_cold_tlogic_200u_vdd_5.0 | met, 2.140 mV | missed, 257.5 us | met, 32 against 32 | met, 5.942 mV | met, 0.381 V | failed |
 
-### Misses
+#### Misses
 
 **fast_hot with a 1 ms ramp ends at code 32 against 30.** The logic's reset input rose at VDDA =
 2.12 V, below the 2.4 to 2.9 V that the specification asks of the power-on reset, and DONE rose at
@@ -107,12 +161,15 @@ reset until the VLOGIC flag trips, as Design review, Second round, case S2 asks.
 same code and an offset within 0.2 uV of it. The row cannot be met when VLOGIC arrives this late,
 so the figure says that the specification's 100 us holds only from the later of the two supplies.
 
-### Not run
+#### Not run
 
 The ramps were not run over the mismatch set, at typical, or with a 1 ms ramp and a late VLOGIC
 together.
 
 ## Crossings
+
+These runs were made before the current mode's blocks were added. None of their benches holds
+those blocks, and the cells that they hold are unchanged.
 
 ### What was run
 
