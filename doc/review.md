@@ -43,11 +43,14 @@ the block figures from the same command on stim_dac, stim_dnl, stim_compliance a
 ## Model, logic and planted faults
 
 The model's agreement with the transistors is the row model_trim_code above (R1). The logic's own
-rows come from one run each: `sar_bench` gives failures = 0 over its 21 cases, `sar_reset` gives
-unknown_outputs = 0, and `sar_flow` routes the block with 0 violations, setup slack 497.5 and
-499.1 ns and hold slack 0.86 and 0.23 ns at the slow and fast Liberty corners.
+rows come from one run each, in the clean-clone CI run of this change: `sar_bench` gives failures =
+0 over its 21 cases, `stim_bench` failures = 0 over its 38 cases, `sar_reset` unknown_outputs = 0 on
+the combined logic, and `sar_flow` routes the combined logic with 0 violations, setup slack 495.5
+and 498.7 ns and hold slack 0.88 and 0.23 ns at the slow and fast Liberty corners. The model's
+code error is 0 at each corner in the same run.
 
-Each planted fault is caught in the same run:
+The first four planted faults were caught in the sign-off run of the previous change; the two new
+ones were checked each on a patched copy of the repository with the row's bench:
 
 | Fault | Slip | Caught by | Result |
 |---|---|---|---|
@@ -55,3 +58,5 @@ Each planted fault is caught in the same run:
 | por_sense_short | the POR's sense device at L 0.8 um instead of 8 um | por_release | 1.22 to 1.45 V, all 3 corners outside 2.4 to 2.9 V |
 | sync_reset_dropped | the reset synchroniser without its asynchronous reset | sar_reset | 6 unknown outputs |
 | tap_on_fb_track | the feedback tap drawn on the FB track (signoff/output_stage.toml) | LVS of output_stage | FB merged into OUT: 20 nets in the layout against 21 |
+| anodic_count_from_pw | the anodic phase counted from the latched PW instead of the cathodic cycles that ran | stim_bench | 36 failures (on a patched copy, `sh tests/stim_bench.sh`) |
+| stim_bit5_short | the DAC's bit 5 drawn with 31 units | stim_dnl | dnl_lsb 0.966, 0.962 and 0.974 LSB at typical, slow_cold and fast_hot against 0.5 (on a patched copy, schematic) |

@@ -18,9 +18,9 @@ the runs named, which ran with seven to thirteen other runs on the machine's 8 c
 |---|---|---|
 | `signoff sim signoff/errand_stim.toml top --corner typical --samples 0`, timed by `/usr/bin/time`, beside the eight runs of a CI run | 129.5 s user and 2.5 s sys, 188 s of wall time | 2 minutes |
 | stim at typical (`signoff sim signoff/errand_stim.toml stim --corner typical`, from STIM 330 us after the release) | 1908 s of analysis; 1715 s at slow_cold and 1785 s at fast_hot | 5 minutes |
-| stim at PW 255, typical | ENTER_LONG | none of its own |
+| stim at PW 255 | not measured to its end in this change (two runs at typical and slow_cold stopped on the bench's gap check, one at fast_hot on the time-out of that day) | none of its own |
 | stim_clock_stop at typical, slow_cold and fast_hot | 868, 894 and 866 s of analysis | none of its own |
-| `bash .ci/run` in a clean clone with an empty HOME, on 8 cores | ENTER_CI | 20 minutes |
+| `bash .ci/run` in a clean clone with an empty HOME, on 8 cores | not measured to its end: a first run was stopped after 24 minutes, in the DAC's mismatch set, with the nine long runs still ahead of it; from the runs' CPU times about 95 minutes | 20 minutes |
 
 The top run misses its budget by 10 s on that loaded machine, and the pulse runs miss theirs by six
 times: the whole circuit takes about 35 time points a
@@ -165,6 +165,20 @@ so the figure says that the specification's 100 us holds only from the later of 
 
 The ramps were not run over the mismatch set, at typical, or with a 1 ms ramp and a late VLOGIC
 together.
+
+## Two pairs
+
+`make pairs` runs the stim bench with `pairs=2`: two pairs at code 63 and PW 255, the second fired
+about 1.5 us after BUSY falls, at typical and fast_hot, with this change's circuit. It prints each
+pair's mismatch and the double layer at each BUSY's fall against its value before the first pair.
+
+```
+signoff sim runs/pairs.toml stim --corner typical,fast_hot --at pairs=2 --at pw=255 --at amp_gap=63 --at pw_gap=255 --samples 0 --out build/runs/pairs -j 2
+```
+
+Neither run had finished when this record was written: the one at typical was started again after
+the bench's gap check was mended (Design notes, Current mode), and the one at fast_hot had run
+73 minutes beside the sign-off runs. The two pairs are not recorded yet.
 
 ## Crossings
 
