@@ -134,9 +134,7 @@ their schematics. The sign-off run simulates the same decks.
 | Watchdog trip, last CLK edge to hold, clock stopped low | <= 5 us | 3.06 | 3.62 | 2.50 |  | met, no false trip at 1 MHz |
 | Self-checking bench of the stim sequencer, failed checks | <= 0 | 0 |  |  |  | met (38 cases) |
 
-The watchdog's slow_cold and fast_hot figures are from its bench before its clock input was gated
-by arm, which leaves the trip's timing as it was (3.06 us at typical both before and after). The
-DAC block's mismatch misses are at code 1 with PW 1 and 2, 0.30 and 0.32 pC at fast_hot, and are
+The DAC block's mismatch misses are at code 1 with PW 1 and 2, 0.30 and 0.32 pC at fast_hot, and are
 listed in `signoff/pending` with the other open items.
 
 The search settles at the code just below the untrimmed zero crossing, so the remaining offset is
