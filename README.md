@@ -110,7 +110,9 @@ clock, the DAC, its compliance, the watchdog and the sequencer's bench).
 ### Current mode
 
 These figures are from `signoff sim` of this change's sign-off configuration on 2026-12-25, one bench
-at a time at each corner (the mismatch set with `--samples 20`), on transistors: the whole-circuit
+at a time at each corner (the mismatch set with `--samples 20`), on transistors. The PW 255 pair at
+fast_hot is the first pair of `make pairs` there (Recorded runs, Two pairs), the same deck and
+parameters up to its first BUSY's fall; the whole-circuit
 benches (stim, stim_clock_stop) and stim_dac with the output stage extracted, the other blocks on
 their schematics. The sign-off run simulates the same decks.
 
@@ -120,9 +122,9 @@ their schematics. The sign-off run simulates the same decks.
 | Charge mismatch of that pair, AMP and PW changed in the gap | <= 1 % | 0.018 | 0.082 | 0.138 |  | met |
 | Double layer at BUSY's fall against its value before the pair | <= 1 mV | 0.091 | 0.036 | 0.064 |  | met |
 | Supply current in current mode between pairs | <= 1.0 mA | 0.269 |  |  |  | met |
-| Charge mismatch, code 63 and PW 255 | <= 1 % | not yet measured |  |  |  | in CI |
-| Double layer at BUSY's fall, code 63 and PW 255 | <= 1 mV | not yet measured |  |  |  | in CI |
-| CLIP after the PW 255 pair (1 at typical and slow_cold, 0 at fast_hot) | as stated | not yet measured |  |  |  | in CI |
+| Charge mismatch, code 63 and PW 255 | <= 1 % | 0.077 | 0.021 | 0.167 |  | met |
+| Double layer at BUSY's fall, code 63 and PW 255 | <= 1 mV | 0.40 | 0.25 | 0.89 |  | met |
+| CLIP after the PW 255 pair (1 at typical and slow_cold, 0 at fast_hot) | as stated | 1 | 1 | 0 |  | met: the cathodic phase ended after 164 and 143 cycles |
 | DAC current under 1 % after the clock stops, from the last CLK edge | <= 5 us | 3.05 | 3.61 | 2.52 |  | met |
 | Double layer 500 us after the clock stopped | <= 1 mV | 0.296 | 0.355 | 0.303 |  | met |
 | Charge mismatch, DAC block, codes 1, 32, 63 at PW 1, 2, 80, worst | <= 1 % | 0.87 | 0.47 | 3.66 | 0.41 to 1.69 | missed at code 1, PW 1 and 2 (listed) |

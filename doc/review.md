@@ -35,9 +35,9 @@ the block figures from the same command on stim_dac, stim_dnl, stim_compliance a
 | Finding | Test or run | Result now |
 |---|---|---|
 | M1 stopped clock leaves the phase on | stim_clock_stop (dac_off_us, residual_mv) at three corners; watchdog (trip times, no false trip at 1 MHz with 50 ns edges and 40/60 duty, latched, reset); stim_bench (the clock stopped in each phase and in the gap) | met: the DAC's current is under 1% of its 498 to 504 uA 3.05, 3.61 and 2.52 us after the last CLK edge at typical, slow_cold and fast_hot, and the double layer is back within 0.30, 0.36 and 0.30 mV of its value before the pair 500 us later (peak -61 to -67 mV). The watchdog bench trips 3.06, 3.62 and 2.50 us after the last edge at typical, slow_cold and fast_hot, with no false trip at 1 MHz; before its clock input was gated by arm it tripped 2.50 to 3.66 us over the corners and six crossings and 2.93 to 3.13 us over a 20-run set at typical |
-| M2 compliance at PW 255 | stim at PW 255 (stim_long_mismatch, stim_long_residual, stim_long_clipped, stim_long_not_clipped); stim_compliance (current within 2% at 0.5 V from either rail, the detector tripping before 1%); stim_bench (trips on the first, a middle and the last cathodic cycle and in the anodic phase) | stim_compliance: the sink loses 0.16, 0.13 and 0.23% and the source 0.34, 0.24 and 0.60% at 0.5 V from the rail; the detector trips with the current 0.43 to 0.86% down, and stays quiet at 0.5 V from either rail. PW 255: see below |
+| M2 compliance at PW 255 | stim at PW 255 (stim_long_mismatch, stim_long_residual, stim_long_clipped, stim_long_not_clipped); stim_compliance (current within 2% at 0.5 V from either rail, the detector tripping before 1%); stim_bench (trips on the first, a middle and the last cathodic cycle and in the anodic phase) | stim_compliance: the sink loses 0.16, 0.13 and 0.23% and the source 0.34, 0.24 and 0.60% at 0.5 V from the rail; the detector trips with the current 0.43 to 0.86% down, and stays quiet at 0.5 V from either rail. At PW 255 the cathodic phase ends after 164 and 143 cycles at typical and slow_cold with CLIP high, and the anodic phase runs as many: mismatch 0.077 and 0.021%, residual 0.40 and 0.25 mV; at fast_hot the pair runs its 255 cycles with CLIP low, 0.167% and 0.89 mV (the first pair of make pairs) |
 | M3 settling lead and cold anodic start | stim_dac at codes 1, 32 and 63 and PW 1, 2 and 80 at three corners and over the 20-run set at typical (mismatch_pct, mismatch_pc, settle_error_pct) | the lead leaves the array within 0.0021% of its current. Mismatch 0.53% or less in every case at every corner but code 1 at PW 1 and 2 at fast_hot, 3.66% and 1.98% (0.30 and 0.32 pC), and over the set 0.92% or less but code 1 at PW 1 and 2, 1.69% and 1.08%. Listed in signoff/pending (Design notes, Current mode) |
-| M4 residual from the electrode's leak | stim (residual_mv at every corner) and stim at PW 255; make pairs (Recorded runs) | at PW 80 the double layer at BUSY's fall is within 0.091, 0.036 and 0.064 mV of its value before the pair at typical, slow_cold and fast_hot. PW 255 and the two pairs: see below |
+| M4 residual from the electrode's leak | stim (residual_mv at every corner) and stim at PW 255; make pairs (Recorded runs) | at PW 80 the double layer at BUSY's fall is within 0.091, 0.036 and 0.064 mV of its value before the pair at typical, slow_cold and fast_hot; at PW 255 0.40, 0.25 and 0.89 mV. make pairs at fast_hot: the second pair, fired 1.5 us after BUSY fell, ends within 0.89 mV of the value before the first; the run at typical did not finish (Recorded runs, Two pairs) |
 | M5 AMP and PW live | stim (AMP stepped from 63 to 32 and PW from 80 to 40 in the gap); stim_bench (changes in every phase and in the gap) | cathodic charge 40.20, 39.84 and 40.28 nC against 40.3 nC +/- 5%, mismatch 0.018, 0.082 and 0.138%; stim_bench: failures = 0 over 38 cases |
 
 ## Model, logic and planted faults

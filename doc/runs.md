@@ -18,7 +18,7 @@ the runs named, which ran with seven to thirteen other runs on the machine's 8 c
 |---|---|---|
 | `signoff sim signoff/errand_stim.toml top --corner typical --samples 0`, timed by `/usr/bin/time`, beside the eight runs of a CI run | 129.5 s user and 2.5 s sys, 188 s of wall time | 2 minutes |
 | stim at typical (`signoff sim signoff/errand_stim.toml stim --corner typical`, from STIM 330 us after the release) | 1908 s of analysis; 1715 s at slow_cold and 1785 s at fast_hot | 5 minutes |
-| stim at PW 255 | not measured to its end in this change (two runs at typical and slow_cold stopped on the bench's gap check, one at fast_hot on the time-out of that day) | none of its own |
+| stim at PW 255 at typical and slow_cold (`signoff sim signoff/errand_stim.toml stim --at pw=255 --at amp_gap=63 --at pw_gap=255`) | 2073 and 1883 s of analysis | none of its own |
 | stim_clock_stop at typical, slow_cold and fast_hot | 868, 894 and 866 s of analysis | none of its own |
 | `bash .ci/run` in a clean clone with an empty HOME, on 8 cores | not measured to its end: a first run was stopped after 24 minutes, in the DAC's mismatch set, with the nine long runs still ahead of it; from the runs' CPU times about 95 minutes | 20 minutes |
 
@@ -176,9 +176,17 @@ pair's mismatch and the double layer at each BUSY's fall against its value befor
 signoff sim runs/pairs.toml stim --corner typical,fast_hot --at pairs=2 --at pw=255 --at amp_gap=63 --at pw_gap=255 --samples 0 --out build/runs/pairs -j 2
 ```
 
-Neither run had finished when this record was written: the one at typical was started again after
-the bench's gap check was mended (Design notes, Current mode), and the one at fast_hot had run
-73 minutes beside the sign-off runs. The two pairs are not recorded yet.
+At fast_hot, where the pair does not clip, the first pair's mismatch is 0.167% and its double layer
+at BUSY's fall is within 0.886 mV of its value before the pair. The second STIM came 1.50 us after
+BUSY fell and was accepted; the second pair started with the double layer 0.857 mV off its value
+before the first, and ended with a mismatch of 0.167% and 0.890 mV at its own BUSY's fall, within the
+1 mV of the residual row. The run took 1 h 44 min of wall time beside the other runs of that day
+(about 25 minutes of it at the lowest priority).
+
+The run at typical did not finish: the first stopped on the bench's gap check (Design notes, Current
+mode), and the second, started after the check was mended, was stopped to make room for the PW 255
+runs. At typical a PW 255 pair clips after 164 cycles (stim at PW 255), so its leak is smaller
+than at fast_hot. The two pairs at typical are not recorded.
 
 ## Crossings
 
