@@ -110,11 +110,11 @@ clock, the DAC, its compliance, the watchdog and the sequencer's bench).
 ### Current mode
 
 These figures are from `signoff sim` of this change's sign-off configuration on 2026-12-25, one bench
-at a time at each corner (the mismatch set with `--samples 20`), on transistors. The PW 255 pair at
-fast_hot is the first pair of `make pairs` there (Recorded runs, Two pairs), the same deck and
-parameters up to its first BUSY's fall; the whole-circuit
+at a time at each corner (the mismatch set with `--samples 20`), on transistors: the whole-circuit
 benches (stim, stim_clock_stop) and stim_dac with the output stage extracted, the other blocks on
-their schematics. The sign-off run simulates the same decks.
+their schematics. The PW 255 pair at fast_hot is the first pair of `make pairs` there (Recorded
+runs, Two pairs), the same deck and parameters up to its first BUSY's fall. The sign-off run
+simulates the same decks.
 
 | Row | Limit | typical | slow_cold | fast_hot | mismatch set (20 runs, typical) | Status |
 |---|---|---|---|---|---|---|
