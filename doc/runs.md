@@ -20,7 +20,7 @@ the runs named, which ran with seven to thirteen other runs on the machine's 8 c
 | stim at typical (`signoff sim signoff/errand_stim.toml stim --corner typical`, from STIM 330 us after the release) | 1908 s of analysis; 1715 s at slow_cold and 1785 s at fast_hot | 5 minutes |
 | stim at PW 255 at typical and slow_cold (`signoff sim signoff/errand_stim.toml stim --at pw=255 --at amp_gap=63 --at pw_gap=255`) | 2073 and 1883 s of analysis | none of its own |
 | stim_clock_stop at typical, slow_cold and fast_hot | 868, 894 and 866 s of analysis | none of its own |
-| `bash .ci/run` in a clean clone with an empty HOME, on 8 cores | not measured to its end: a first run was stopped after 24 minutes, in the DAC's mismatch set, with the nine long runs still ahead of it; from the runs' CPU times about 95 minutes | 20 minutes |
+| `bash .ci/run` in a clean clone with an empty HOME, on 8 cores | not measured to its end: a first run was stopped after 24 minutes, in the DAC's mismatch set, with the nine long runs still ahead of it; with the mode's whole-circuit rows moved ahead of the other project rows, a run of the final sources started them 6.5 minutes in, which from their CPU times puts the whole run near 75 minutes | 20 minutes |
 
 The top run misses its budget by 10 s on that loaded machine, and the pulse runs miss theirs by six
 times: the whole circuit takes about 35 time points a
