@@ -8,6 +8,8 @@ Errand-Stim whole circuit: power-up, calibration, current mode, one biphasic pai
 * Devices whose terminals have not moved are not evaluated again: most of the circuit is idle in any
 * window of a whole-circuit run.
 .option bypass=1
+* KLU factors the whole circuit's sparse matrix in well under half the time of the default solver.
+.options klu
 
 * Parameters
 * The host raises MODE once DONE is up, fires STIM at tstim with AMP and PW set 2 us before, and

@@ -8,6 +8,8 @@ Errand-Stim whole circuit: CLK stops in a full-scale cathodic phase; the watchdo
 * Devices whose terminals have not moved are not evaluated again: most of the circuit is idle in any
 * window of a whole-circuit run.
 .option bypass=1
+* KLU factors the whole circuit's sparse matrix in well under half the time of the default solver.
+.options klu
 
 * Parameters
 * The host raises MODE once DONE is up and fires STIM at tstim with AMP and PW set 2 us before.
@@ -43,9 +45,9 @@ rvmid vmid_source vmid 10
 ibias 0 ibias_source pwl(0 0 {tramp*2.0/vdd} 10u)
 ribias_shunt ibias_source 0 100meg
 vibias_sense ibias_source ibias 0
-* The host's clock, cut at tcut while it is low
-vclock clock_free 0 pulse(0 {vlogic} {tramp+0.5u} 5n 5n 495n 1u)
-bclock clock_source 0 v = v(clock_free) * (time < {tcut} ? 1 : 0)
+* The host's clock, cut at tcut while it is low: its last pulse is the one that starts before tcut.
+* A source left running behind a gate still cuts the time step at every edge it no longer shows.
+vclock clock_source 0 pulse(0 {vlogic} {tramp+0.5u} 5n 5n 495n 1u {floor((tcut-tramp-0.5u)/1u)+1})
 rclock clock_source clk 50
 rinp vmid inp 1k
 

@@ -9,6 +9,8 @@ Errand-Stim whole circuit: calibration at 3.0 V, offset after the supply rises t
 * Devices whose terminals have not moved are not evaluated again: most of the circuit is idle in any
 * window of a whole-circuit run.
 .option bypass=1
+* KLU factors the whole circuit's sparse matrix in well under half the time of the default solver.
+.options klu
 
 * Parameters
 * The search runs at the bottom of the supply range; the coupled supply then rises to the top of it

@@ -9,6 +9,8 @@ Errand-Stim whole circuit: power-up, calibration, release and a 20 mV input step
 * Devices whose terminals have not moved are not evaluated again: most of the circuit is idle in any
 * window of a whole-circuit run.
 .option bypass=1
+* KLU factors the whole circuit's sparse matrix in well under half the time of the default solver.
+.options klu
 
 * Parameters
 * VDDA, VMID and IBIAS reach their levels at tramp. VLOGIC starts tlogic later and rises over

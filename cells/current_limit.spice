@@ -13,7 +13,7 @@ xpull_p pg turn_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 as=5.8 ad=5.8 
 
 * sink side: sense against reference
 * The narrow sense device carries less current per um than MN, hence 1/370 and not 1/500.
-xsense_n sense_n ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.3 l=0.5 as=0.377 ad=0.377 ps=3.18 pd=3.18     $ about 1/370 of MN
+xsense_n sense_n ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.3 l=0.6 as=0.377 ad=0.377 ps=3.18 pd=3.18     $ about 1/370 of MN
 xreference_n sense_n pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58  $ 10 uA from pb
 
 * sink side: excess, mirrored onto MN's gate

@@ -1,6 +1,7 @@
 * output_stage: unity follower VM to OUT; gain-limited OTAs drive MP and MN as mirrors of their loads
 .subckt output_stage vm out en enb nb pb vdda vss
-* en high: follower. en low: both gates pulled off, out high impedance.
+* en high: follower. en low: both gates pulled to their rails and both OTA tails off, out high
+* impedance.
 
 * feedback tap
 * A small series resistor from out to the OTA inputs. Benches break the local loops with a
@@ -9,8 +10,8 @@ xtap out fb vss sky130_fd_pr__res_high_po w=2.85 l=1                       $ abo
 
 * gate drivers
 * The feedback goes to the non-inverting inputs, since both output devices invert.
-xota_n fb vm pg pd nb vdda vss ota_n
-xota_p fb vm ng nd pb vdda vss ota_p
+xota_n fb vm pg pd nb en vdda vss ota_n
+xota_p fb vm ng nd pb enb vdda vss ota_p
 
 * gain limit
 * At balance no current flows in R_lim, so each gate sits at its OTA's diode voltage and the
@@ -44,16 +45,16 @@ xmp10 out pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=96 l=0.5 as=27.84 ad=27.84
 
 * MN, ten units of the OTA_P load
 * 480 um: 4 mA and more at slow_cold with the gate one OTA_P input Vsg from vss.
-xmn1 out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 as=13.92 ad=13.92 ps=96.58 pd=96.58
-xmn2 out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 as=13.92 ad=13.92 ps=96.58 pd=96.58
-xmn3 out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 as=13.92 ad=13.92 ps=96.58 pd=96.58
-xmn4 out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 as=13.92 ad=13.92 ps=96.58 pd=96.58
-xmn5 out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 as=13.92 ad=13.92 ps=96.58 pd=96.58
-xmn6 out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 as=13.92 ad=13.92 ps=96.58 pd=96.58
-xmn7 out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 as=13.92 ad=13.92 ps=96.58 pd=96.58
-xmn8 out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 as=13.92 ad=13.92 ps=96.58 pd=96.58
-xmn9 out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 as=13.92 ad=13.92 ps=96.58 pd=96.58
-xmn10 out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 as=13.92 ad=13.92 ps=96.58 pd=96.58
+xmn1 out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.6 as=13.92 ad=13.92 ps=96.58 pd=96.58
+xmn2 out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.6 as=13.92 ad=13.92 ps=96.58 pd=96.58
+xmn3 out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.6 as=13.92 ad=13.92 ps=96.58 pd=96.58
+xmn4 out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.6 as=13.92 ad=13.92 ps=96.58 pd=96.58
+xmn5 out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.6 as=13.92 ad=13.92 ps=96.58 pd=96.58
+xmn6 out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.6 as=13.92 ad=13.92 ps=96.58 pd=96.58
+xmn7 out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.6 as=13.92 ad=13.92 ps=96.58 pd=96.58
+xmn8 out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.6 as=13.92 ad=13.92 ps=96.58 pd=96.58
+xmn9 out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.6 as=13.92 ad=13.92 ps=96.58 pd=96.58
+xmn10 out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.6 as=13.92 ad=13.92 ps=96.58 pd=96.58
 
 * Miller compensation, each with a zero resistor
 * The resistor puts a left-half-plane zero near twice the local crossover, against the output
@@ -71,7 +72,7 @@ xmiller_n3 miller_n out sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xmiller_n4 miller_n out sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
 * enable
-xoff_p pg en vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58     $ beats the 20 uA OTA tail
+xoff_p pg en vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58     $ with the tails off, pg sits on vdda
 xoff_n ng enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * current limit

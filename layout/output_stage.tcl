@@ -3,7 +3,7 @@
 
 # Floor plan: a PMOS row on top (VDDA rail above it) and an NMOS row below (VSS rail under it),
 # with a routing channel between them. Each row holds, left to right, the OTA input pairs with
-# their dummies, the OTA tails, the limiter and enable devices, then the output devices with the
+# their dummies, the OTA tails with their enable switches, the limiter and enable devices, then the output devices with the
 # OTA mirror pair and the sense device at their ends. MP and MN are ten units each, in columns.
 # Device buses are metal2, drops to the channel metal3, channel tracks metal2. R_lim, the Miller
 # resistors and the feedback tap sit to the right; the Miller capacitors under the NMOS row,
@@ -243,7 +243,11 @@ set p_left [list \
     ota_p_inn2      p 10 1   2 {b:ng g:vm a:tail_p} \
     ota_p_inp2      p 10 1   2 {b:nd g:fb a:tail_p} \
     pair_dummy_p2   p 10 1   2 {dummy} \
-    ota_p_tail      p 10 2   8 {a:tail_p g:pb a:tail_p g:pb a:tail_p rail:b} \
+    ota_p_tail      p 10 2   8 {a:tail_feed_p g:pb a:tail_feed_p g:pb a:tail_feed_p rail:b} \
+    tail_switch_p   p 5  0.5 4 {a:tail_feed_p g:enb b:tail_p} \
+    {*}$none \
+    tail_park_n     p 1  0.5 1 {a:tail_n g:en rail:b} \
+    {*}$none \
     reference_n     p 10 2   4 {a:sense_n g:pb a:sense_n rail:b} \
     excess_n        p 4  1   1 {a:sense_n g:sense_n rail:b} \
     turn_n          p 4  1   2 {a:turn_n g:sense_n rail:b} \
@@ -258,7 +262,11 @@ set n_left [list \
     ota_n_inn2      n 5  1   2 {a:tail_n g:vm b:pg} \
     ota_n_inp2      n 5  1   2 {a:tail_n g:fb b:pd} \
     pair_dummy_n2   n 5  1   2 {dummy} \
-    ota_n_tail      n 10 2   2 {b:tail_n g:nb rail:a} \
+    ota_n_tail      n 10 2   2 {b:tail_feed_n g:nb rail:a} \
+    {*}$none \
+    tail_switch_n   n 2.5 0.5 4 {a:tail_feed_n g:en b:tail_n} \
+    {*}$none \
+    tail_park_p     n 1  0.5 1 {b:tail_p g:enb rail:a} \
     reference_p     n 5  2   2 {g:nb b:sense_p rail:a} \
     return_n        n 2  1   1 {a:turn_n g:turn_n rail:b} \
     {*}$none \
@@ -275,16 +283,16 @@ set p_main {
     ota_n_diode     p 12 0.5 8 {a:pd g:pd a:pd g:pd a:pd rail:b}
 }
 set n_main {
-    out_dummy_n1    n 6  0.5 2 {dummy}
-    ota_p_mirror    n 6  0.5 8 {b:ng g:nd b:ng g:nd b:ng rail:a}
-    ota_p_diode     n 6  0.5 8 {b:nd g:nd b:nd g:nd b:nd rail:a}
+    out_dummy_n1    n 6  0.6 2 {dummy}
+    ota_p_mirror    n 6  0.6 8 {b:ng g:nd b:ng g:nd b:ng rail:a}
+    ota_p_diode     n 6  0.6 8 {b:nd g:nd b:nd g:nd b:nd rail:a}
 }
 for {set k 1} {$k <= 10} {incr k} {
     lappend p_main mp$k p 12 0.5 8 {a:out g:pg a:out g:pg a:out rail:b}
-    lappend n_main mn$k n 6  0.5 8 {b:out g:ng b:out g:ng b:out rail:a}
+    lappend n_main mn$k n 6  0.6 8 {b:out g:ng b:out g:ng b:out rail:a}
 }
 lappend p_main sense_p p 1.92 0.5 1 {a:sense_p g:pg rail:b} out_dummy_p2 p 12 0.5 2 {dummy}
-lappend n_main sense_n n 1.3  0.5 1 {a:sense_n g:ng rail:b} out_dummy_n2 n 6  0.5 2 {dummy}
+lappend n_main sense_n n 1.3  0.6 1 {a:sense_n g:ng rail:b} out_dummy_n2 n 6  0.6 2 {dummy}
 
 # Places two lists of devices in columns, the PMOS above the NMOS, from x; returns both rows'
 # devices and the end. Output units go at a fixed pitch, so that MP and MN line up.
@@ -380,7 +388,7 @@ set n_y [expr {$n_ring_y1 + $base}]
 
 # The NMOS row's height is its tallest device's (a 10 um finger and its pads); the channel's is
 # fixed by its tracks; the PMOS row goes above it
-set channel_nets {en pb tail_p vm fb pd nd turn_p sense_p pg out ng sense_n turn_n tail_n nb enb miller_p miller_n}
+set channel_nets {en pb tail_feed_p tail_p vm fb pd nd turn_p sense_p pg out ng sense_n turn_n tail_n tail_feed_n nb enb miller_p miller_n}
 set n_ring_y2 [expr {$n_y + 11.9}]
 set channel_y1 [expr {$n_ring_y2 + 0.8}]
 set y [expr {$channel_y1 + 0.4}]
@@ -399,7 +407,7 @@ set p_y [expr {$p_ring_y1 + $base}]
 
 lassign [place $p_left $n_left 1.3 $p_y $n_y 0] p_left_devices n_left_devices left_end
 set main_x [expr {$left_end + 0.4}]
-lassign [place $p_main $n_main $main_x $p_y $n_y 7.6] p_main_devices n_main_devices rows_end
+lassign [place $p_main $n_main $main_x $p_y $n_y 8.0] p_main_devices n_main_devices rows_end
 
 set p_top 0
 set n_top 0
