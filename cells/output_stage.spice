@@ -44,7 +44,9 @@ xmp9 out pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=96 l=0.5 as=27.84 ad=27.84 
 xmp10 out pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=96 l=0.5 as=27.84 ad=27.84 ps=192.58 pd=192.58
 
 * MN, ten units of the OTA_P load
-* 480 um: 4 mA and more at slow_cold with the gate one OTA_P input Vsg from vss.
+* 480 um: 4 mA and more at slow_cold with the gate one OTA_P input Vsg from vss. L 0.6 rather
+* than 0.5: disabled, with OUT 0.5 V below VDDA at fast_hot, L 0.5 leaked 53 nA into the
+* electrode through drain-induced barrier lowering, L 0.6 leaks 21 nA (stage_leak, extracted).
 xmn1 out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.6 as=13.92 ad=13.92 ps=96.58 pd=96.58
 xmn2 out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.6 as=13.92 ad=13.92 ps=96.58 pd=96.58
 xmn3 out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.6 as=13.92 ad=13.92 ps=96.58 pd=96.58
