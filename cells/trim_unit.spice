@@ -1,4 +1,5 @@
 * trim_unit: one NMOS sink and one PMOS source of the trim DAC, about 32 nA each
+* The DAC repeats these devices with m=N; the trim_dac_units bench holds it to N of this cell.
 .subckt trim_unit sink source nref pref vdda vss
 
 * NMOS sink
