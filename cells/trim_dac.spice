@@ -30,10 +30,11 @@ xbank_p pref pref vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=13.5 m=13 mult
 
 * NMOS reference, thirteen units as diodes, fed by fourteen PMOS units
 * Both arrays take their units from one chain, so I_u matches on both sides at every corner.
-* The cascode (gate at the unread PMOS diode) holds the feeding PMOS units near 1 V from VDDA.
+* The cascode (gate at the unread PMOS diode) holds the feeding PMOS units' drains 0.27 to
+* 0.37 V from VDDA over the corners (trim_dac_units' operating point, schematic).
 * Without it, at fast_hot (5.0 V), the NMOS units came out 27 % above the PMOS units.
-* The fourteenth PMOS unit centres the zero crossing: it makes up the PMOS array's higher drain
-* voltage and the amplifier's own offset of about -0.4 mV.
+* The fourteenth PMOS unit makes up the PMOS array's higher drain voltage, which centres the
+* zero crossing.
 xgroup_cascode nref unread_p group vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xbank_n_top nref nref bank_n_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=11 m=13 mult=13 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xbank_n_bottom bank_n_mid nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=11 m=13 mult=13 as=0.12 ad=0.12 ps=1.42 pd=1.42
