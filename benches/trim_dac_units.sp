@@ -3,7 +3,8 @@
 * N separate trim_unit instances see copies of that device's node voltages (ideal, so they load
 * nothing), and the operating point compares their summed drain current with the device's. The
 * spare NMOS halves carry no current, so their gate capacitance on nref is compared instead. Run
-* without mismatch: with it, the collapsed device and the N units are different draws.
+* without mismatch: with it, the collapsed device and the N units are different draws. The
+* currents are read by the devices' schematic names, so the bench needs the DAC's schematic.
 
 * Include
 .include $ROOT/cells/amplifier.spice
