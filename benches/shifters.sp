@@ -1,4 +1,4 @@
-* level_up at VLOGIC {vlogic} against VDDA {vdd}: both edges, delays, safe state in hold
+* level_up at VLOGIC {vlogic} against VDDA {vdd}: both edges, delays, safe state in hold and at power-up
 
 * Parameters
 * The rows set VDDA to 5.0 V at every corner: the shifter's hardest case pairs the corner's VLOGIC
@@ -26,6 +26,17 @@ xshift in out outb vlogic vdda 0 hold level_up
 cload_out out 0 50f
 cload_outb outb 0 50f
 
+* Power-up: VDDA from 0 in 20 us with hold following it, as the POR's start-up capacitor holds it;
+* input low and high with VLOGIC up, and input low with VLOGIC at 0
+vvdda_ramp vdda_ramp 0 pwl(0 0 20u {supply})
+vvlogic_ramp vlogic_ramp 0 {vlogic}
+xramp_low 0 ramp_low ramp_lowb vlogic_ramp vdda_ramp 0 vdda_ramp level_up
+xramp_high vlogic_ramp ramp_high ramp_highb vlogic_ramp vdda_ramp 0 vdda_ramp level_up
+xramp_off 0 ramp_off ramp_offb 0 vdda_ramp 0 vdda_ramp level_up
+cload_ramp_low ramp_low 0 50f
+cload_ramp_high ramp_high 0 50f
+cload_ramp_off ramp_off 0 50f
+
 * Constants for the measures: the control block cannot read parameters
 vconst_high const_high 0 {high}
 vconst_low const_low 0 {low_logic}
@@ -33,6 +44,7 @@ vconst_supply const_supply 0 {supply}
 
 * Save
 .save v(in) v(out) v(outb) v(hold) v(vlogic) i(vvdda) v(const_high) v(const_low) v(const_supply)
++ v(vdda_ramp) v(ramp_low) v(ramp_high) v(ramp_off)
 
 * Control
 .control
@@ -74,5 +86,13 @@ echo fall_delay_ns = $&fall_delay_ns
 echo hold_out_v = $&hold_out
 echo hold_outb_v = $&hold_outb
 echo hold_current_na = $&hold_current_na
+
+* power-up with hold following VDDA: out's highest point
+tran 10n 25u 0 50n
+meas tran ramp_low_peak max v(ramp_low)
+meas tran ramp_high_peak max v(ramp_high)
+meas tran ramp_off_peak max v(ramp_off)
+let powerup_peak_v = max(ramp_low_peak, max(ramp_high_peak, ramp_off_peak))
+echo powerup_peak_v = $&powerup_peak_v
 .endc
 .end

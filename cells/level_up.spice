@@ -6,22 +6,21 @@ xinv_n inb in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=
 xinv_p inb in vlogic vlogic sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58  $ about 0.6 V overdrive at 1.71 V, ss, cold
 
 * pull-downs
-* Each input device is in series with a holdb device that has the full VDDA on its gate.
+* Only side a needs the hold in series: the hold forces b low, the way pull_b pulls.
 xpull_a a in sa vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58           $ 0.75 V overdrive at 1.71 V, ss, cold
 xhold_a sa holdb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58      $ open in hold, no path from a
-xpull_b b inb sb vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xhold_b sb holdb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpull_b b inb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * cross-coupled loads
-* Narrow and stacked: the pull-down carries about 7x their current at 1.71 V against 5.0 V (ss, cold).
-xload_a a b ta vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42       $ weak against a 5 V gate drive
-xgate_a ta hold vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42  $ open in hold
-xload_b b a tb vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xgate_b tb hold vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* Narrow and long: the pull-down carries about 7x their current at 1.71 V against 5.0 V (ss, cold).
+xload_a a b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42       $ weak against a 5 V gate drive
+xload_b b a vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * safe state in hold
+* load_a alone would lift a too, but too slowly while VDDA ramps up: out rose and OUT moved.
 xforce_a a holdb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ a high: out low
-xforce_b b hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58       $ b low: outb high
+xforce_b b hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58       $ b low: outb high, load_b off
+xclamp_sa sa holdb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ sa at a's level in hold, input high or low
 
 * hold complement
 xholdb_n holdb hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
