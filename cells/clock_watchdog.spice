@@ -19,12 +19,16 @@ xclock_gate_n1 clock_inverted clk clock_gate_stack vss sky130_fd_pr__nfet_g5v0d1
 xclock_gate_n2 clock_gate_stack arm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xclock_gate_p1 clock_inverted clk vlogic vlogic sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ about 0.6 V overdrive at 1.71 V, ss, cold
 xclock_gate_p2 clock_inverted arm vlogic vlogic sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xclock_gate_clamp clock_gate_stack arm vlogic vlogic sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ at clock_inverted's level while disarmed
 xclock_gated_n clock_gated clock_inverted vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xclock_gated_p clock_gated clock_inverted vlogic vlogic sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xpull_not_clock shifted_not_clock clock_gated pull_not_clock vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 0.75 V overdrive at 1.71 V, ss, cold
 xpull_not_clock_gate pull_not_clock armed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xpull_clock shifted_clock clock_inverted pull_clock vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xpull_clock_gate pull_clock armed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* Each stack node is tied to its parked drain's level while disarmed.
+xpull_not_clock_clamp pull_not_clock armed vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xpull_clock_clamp pull_clock armed vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xload_not_clock shifted_not_clock shifted_clock vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ weak against a 5 V gate drive
 xload_clock shifted_clock shifted_not_clock vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xpark_not_clock shifted_not_clock armed vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -103,12 +107,16 @@ xtripped_p1 tripped_stack clear vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
 xtripped_p2 tripped untripped tripped_stack vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xtripped_n1 tripped clear vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xtripped_n2 tripped untripped vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xuntripped_p1 untripped_stack_1 sense_low vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xuntripped_p2 untripped_stack_2 sense_high untripped_stack_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xuntripped_p3 untripped tripped untripped_stack_2 vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xtripped_clamp tripped_stack clear vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ at tripped's level while cleared
+* tripped heads the stack: its clamps then switch with the latch, never with a slow sense node.
+xuntripped_p1 untripped_stack_1 tripped vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xuntripped_p2 untripped_stack_2 sense_low untripped_stack_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xuntripped_p3 untripped sense_high untripped_stack_2 vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xuntripped_n1 untripped sense_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xuntripped_n2 untripped sense_high vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xuntripped_n3 untripped tripped vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xuntripped_clamp_1 untripped_stack_1 tripped vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ at untripped's level while tripped
+xuntripped_clamp_2 untripped_stack_2 tripped vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * trip
 xtrip_inverted_n trip_inverted tripped vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -121,6 +129,7 @@ xhold_inverted_p1 hold_stack por_hold vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2
 xhold_inverted_p2 hold_inverted trip hold_stack vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xhold_inverted_n1 hold_inverted por_hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xhold_inverted_n2 hold_inverted trip vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xhold_clamp hold_stack por_hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ at hold_inverted's level in the POR's hold
 xstim_hold_n stim_hold hold_inverted vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xstim_hold_p stim_hold hold_inverted vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ eight shifters' hold inputs
 

@@ -3,6 +3,7 @@
 
 * clocked tail
 xtail tail clk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58             $ off when idle: no static current
+xtail_clamp tail clk vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42      $ idle: tail at the reset drains' level, pair cut off
 
 * input pair
 * Area for an offset sigma under 5 mV. Each evaluation draws channel charge from the inputs: about

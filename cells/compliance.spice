@@ -35,6 +35,7 @@ xnand_n1 clip sense_n nand_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.5
 xnand_n2 nand_mid sense_pb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xnand_p1 clip sense_n vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xnand_p2 clip sense_pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xnand_clamp nand_mid sense_pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ at clip's level while the source side trips
 
 * estimated wire load
 cw_trip_n trip_n vss 5f

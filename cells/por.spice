@@ -9,8 +9,8 @@
 * at any VDDA: below the PMOS threshold the sink still wins and the flag reads low.
 xsense sense vss vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42      $ rising trip at 2.2 uA, about 2.6 to 2.7 V
 xsink sense nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.75 l=2 as=0.51 ad=0.51 ps=4.08 pd=4.08           $ 1.75 uA, always
-xsink_extra sense nb extra vss sky130_fd_pr__nfet_g5v0d10v5 w=0.45 l=2 as=0.13 ad=0.13 ps=1.48 pd=1.48     $ 0.45 uA while VDDA is low
-xextra_switch extra supply_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ hysteresis: falling trip at 1.75 uA
+xextra_switch sense supply_low extra vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ hysteresis: falling trip at 1.75 uA
+xsink_extra extra nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.45 l=2 as=0.13 ad=0.13 ps=1.48 pd=1.48      $ 0.45 uA while VDDA is low; holds extra at VSS after
 
 * supply flag
 * Threshold low, so that the sense device is still saturated when the flag switches.
@@ -53,6 +53,16 @@ xnand_n1 hold supply_ok stack_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.
 xnand_n2 stack_1 vlogic_ok stack_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xnand_n3 stack_2 tails_ok stack_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xnand_n4 stack_3 bias_ok vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* stack clamps
+* A stack node cut from VSS by an open flag below it is tied to VDDA, hold's level in reset,
+* instead of resting a threshold below hold on leakage.
+xclamp_3b stack_3 bias_ok vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xclamp_2t stack_2 tails_ok vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xclamp_2b stack_2 bias_ok vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xclamp_1l stack_1 vlogic_ok vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xclamp_1t stack_1 tails_ok vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xclamp_1b stack_1 bias_ok vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * ready
 xready_n ready hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
