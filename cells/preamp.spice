@@ -2,17 +2,9 @@
 .subckt preamp plus minus read_p unread_p read_n unread_n ngate vmid tails_ok nb pb vdda vss
 
 * NMOS pair, 20 uA tail
-* ten units of the replica's device: a wider device would not track it (narrow-width effect)
-xn_tail1 ntail ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xn_tail2 ntail ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xn_tail3 ntail ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xn_tail4 ntail ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xn_tail5 ntail ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xn_tail6 ntail ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xn_tail7 ntail ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xn_tail8 ntail ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xn_tail9 ntail ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xn_tail10 ntail ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* ten units of the replica's device: a wider device would not track it (narrow-width effect). The
+* units are one instance with m and the kit's mult at 10, which is ten units' current and mismatch.
+xn_tail ntail ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=10 mult=10 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xn_plus read_p plus ntail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58     $ wide, near weak inversion: gm and matching
 xn_minus unread_p minus ntail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
@@ -34,17 +26,8 @@ xbleed_p_unread_top unread_p pb bleed_p_unread vdda sky130_fd_pr__pfet_g5v0d10v5
 xbleed_p_unread_bottom bleed_p_unread pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=31 l=2 as=8.99 ad=8.99 ps=62.58 pd=62.58
 
 * PMOS pair, 20 uA tail
-* ten units of the replica's device, 2 uA each from pb
-xp_tail1 ptail pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xp_tail2 ptail pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xp_tail3 ptail pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xp_tail4 ptail pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xp_tail5 ptail pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xp_tail6 ptail pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xp_tail7 ptail pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xp_tail8 ptail pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xp_tail9 ptail pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xp_tail10 ptail pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* ten units of the replica's device, 2 uA each from pb, as one instance as above
+xp_tail ptail pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 m=10 mult=10 as=2.32 ad=2.32 ps=16.58 pd=16.58
 * Bodies at the common source (own well): no body effect, so the tail keeps its headroom at 3.0 V.
 xp_plus read_n plus ptail ptail sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 as=23.2 ad=23.2 ps=160.58 pd=160.58
 xp_minus unread_n minus ptail ptail sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 as=23.2 ad=23.2 ps=160.58 pd=160.58
@@ -89,15 +72,9 @@ xrn_ref rn_top pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=2 as=1.74 ad=1.74
 * than 0.9 of a tail unit each (the longer NMOS below): the flag rises near 2.7 V at slow_cold.
 * Four units against four sinks: with one of each, the margin's sigma over mismatch was 5 % of
 * an 11 % margin, and one run of the 20-run set held the flag low at 3.3 V; with four, 3 %.
-xrp_tail1 rp_tail pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58    $ four tail units
-xrp_tail2 rp_tail pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xrp_tail3 rp_tail pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xrp_tail4 rp_tail pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xrp_tail rp_tail pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 m=4 mult=4 as=2.32 ad=2.32 ps=16.58 pd=16.58    $ four tail units
 xrp_pair rp_bottom vmid rp_tail rp_tail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xrp_ref1 rp_bottom nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2.2 as=0.58 ad=0.58 ps=4.58 pd=4.58      $ 1.8 uA each
-xrp_ref2 rp_bottom nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2.2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xrp_ref3 rp_bottom nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2.2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xrp_ref4 rp_bottom nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2.2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xrp_ref rp_bottom nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2.2 m=4 mult=4 as=0.58 ad=0.58 ps=4.58 pd=4.58      $ 1.8 uA each
 
 * ready flag
 * Long gates keep the through current small while the flag nodes move slowly with the supply.
