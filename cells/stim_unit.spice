@@ -1,4 +1,6 @@
 * stim_unit: one 8 uA sink of the stimulation array and its two steering switches
+* stim_dac draws a bit of N units as these three devices at m=N; the stim_dac_bits bench checks
+* each such bit against N of this cell.
 .subckt stim_unit out_tap idle_tap gate sink sinkb vss
 
 * sink
