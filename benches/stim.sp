@@ -125,7 +125,7 @@ set num_threads=1
 set xtrtol=7
 set stop = "$&stop_us"
 tran 5n {$stop}u 0 100n
-rusage time
+rusage all
 
 meas tran half_logic find v(const_half_logic) at=1e-6
 meas tran half_supply find v(const_half_supply) at=1e-6

@@ -81,6 +81,7 @@ set num_threads=1
 * without moving a figure of the logic's edges.
 set xtrtol=7
 tran 5n 130u 0 200n
+rusage all
 
 meas tran t_done when v(done)=v(const_half_logic) rise=1
 if t_done < 1e-6

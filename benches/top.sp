@@ -99,6 +99,7 @@ set num_threads=1
 set xtrtol=7
 set stop = "$&stop_us"
 tran 5n {$stop}u 0 200n
+rusage all
 
 * release
 meas tran t3v find v(const_t3v) at=1e-6
