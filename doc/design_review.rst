@@ -219,3 +219,74 @@ the figures are calculations with the electrode model (1 kohm in series with 10 
 
 S_fb follows the output stage's enable, as at the first release, and the 5-minute CPU budget of one
 pulse run was an estimate, measured before the run entered CI (Recorded runs, CPU budget).
+
+Power-down and cost round
+-------------------------
+
+After the current mode's first cut, the plan's new sections on power-down states and on the cost of
+the whole circuit, and the mode's handling of the compliance trip, CLIP, late STIM edges and the
+watchdog's return, were reviewed by reading them. The figures are calculations from the plan and
+the kit's model parameters. N1, N2 and N4 are covered in this change; N3 and N5 change the
+sequencer and the watchdog's hand-back, their tests are not built yet, and both are listed in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - A trim bit of 32 units of 0.42 um drawn as one 13.44 um device lands in another width bin
+       of the kit's model, about 20 mV off in threshold; at 32 nA a unit bit 5 then carries about
+       0.8 of its 32 units, and the 31-to-32 step near the zero crossing is about -5 LSB.
+     - serious
+     - A collapsed bit keeps the unit's own device. The plan asked for nf fingers, which keep
+       the bin but not the kit's narrow-width threshold term (it takes the total width: 14% off
+       at slow_cold), so a bit is the unit's device with m and the kit's mult parameter both at
+       N, which also gives the mismatch of N separate draws (Design notes, Cost of the whole
+       circuit and power-down states).
+     - stim_dac_bits and trim_dac_units (each collapsed bit against N units at its operating
+       point, within 0.1%, every corner); stim_dnl, stim_dac and top over the 20-run set before
+       and after (Design notes)
+   * - N2
+     - The stage's OTA tails switched off with the enable cannot bring its leak to 5 nA: the
+       gates already sit within about 20 mV of their rails, and the off current of the L 0.5
+       output devices with 4.5 V across one of them stays near 25 nA at 85 C, 50 fC at PW 1
+       against the 80 fC of 1% at code 1.
+     - serious
+     - The tails are switched with the enable and the leak is a row at every corner. The drawn
+       MN fingers leaked 53 nA, twice the estimate; MN is now L 0.6 (21 nA), and the row's 25 nA
+       leaves 30 fC of the code-1 budget at PW 1 for the other errors.
+     - stage_leak (signoff/output_stage.toml, extracted)
+   * - N3
+     - The clock stops in a code-63 cathodic phase; the trip enables the stage with VM clamped,
+       and VM's release waits for a clock edge that never comes, so OUT rests at the stage's own
+       offset (about 2 mV sigma) against the 1 mV residual.
+     - serious
+     - The trip releases VM after a delay of its own in the VDDA domain, with no clock.
+     - stim_clock_stop: OUT's peak from the trip to 20 us after it, and the residual (not built
+       yet: `clock_stop_release` in signoff/pending)
+   * - N4
+     - At 34 time points a microsecond and 3 to 4 iterations each, a 1.1 ms pulse run needs 112k
+       to 150k iterations; with the collapsed bits and KLU it still costs about 0.57 of the
+       first cut, 18 minutes, and CI about 35 minutes on 8 cores.
+     - serious
+     - The budget is measured: one pulse run at 60% of the first cut's CPU or less, side by side
+       on one machine; the benches are shortened wherever no row's meaning changes.
+     - Recorded runs, CPU budget (stim at typical, first cut against this change); the wall time
+       of `.ci/run` in a clean clone
+   * - N5
+     - STIM rises one or two cycles before BUSY falls; the edge is still in the synchroniser when
+       the sequencer returns to idle, and a pair starts just after BUSY's fall.
+     - moderate
+     - Such an edge is ignored; the sequencer qualifies the rise with BUSY delayed through the
+       same two flip-flops.
+     - stim_bench cases on both sides of BUSY's fall (not built yet: `late_stim_edge` in
+       signoff/pending)
+
+A held up shifter's clamps take the rails that its forced state leaves beside them (`sa` to VDDA,
+`sb` to VSS), because its input is frozen high at a watchdog trip but low at a POR.

@@ -314,3 +314,89 @@ stage extracted). The bench checks that the host's change of AMP and PW falls in
 gap's place computed from PW; a compliance trip ends the cathodic phase early and moves the gap, so
 the check failed a pair that had run correctly, after 40 minutes. The check now applies only where
 the host changes AMP or PW.
+
+## Cost of the whole circuit and power-down states
+
+**A bit drawn as nf fingers of the unit's width did not behave as N units** (scratch operating
+points at tt, ss and ff, 37 C, and the trim_dac_units bench on scratch copies, schematic). Bit 5 of
+the trim DAC as `w=13.44 nf=32` matched 32 units of 0.42 um within 0.0002% at typical under
+ngspice's `ngbehavior=hsa`, which bins a fingered device by its finger width, but read 14.0% off at
+slow_cold and 10.5% at fast_hot: the kit's model subcircuit scales its corner threshold shift by a
+narrow-width term that takes the instance's total width. Without that behaviour setting ngspice
+bins by the total width, and the same bit read 15% low at typical. A 16/2 stim unit as
+`w=512 nf=32` was 0.6% off at ss and 0.5% at ff. A collapsed bit is now the unit's own device with
+`m=N` and the kit's `mult=N`: `m` multiplies the device, and `mult` divides its threshold mismatch
+by the square root of N, which is the statistics of N separate draws. trim_dac_units,
+stim_dac_bits and the preamp's tails (ten units, and four in the PMOS replica) use it; the two
+benches read 2e-9% and 7e-4% or less against N separate units at every corner.
+
+**The collapsed bits moved the mismatch sets' draws, not their spread** (signoff sim of the
+benches named, schematic with the output stage extracted, the first cut against the collapsed
+arrays, each over the same 20 seeds). The DNL over the set read 0.042 to 0.344 LSB before and
+0.036 to 0.283 LSB after. The top bench's offset read 0.092 to 3.309 mV (sigma 0.84 mV) before
+and 0.134 to 3.293 mV (sigma 1.01 mV) after, codes 18 to 41 against 20 to 39. The DAC block's
+charge mismatch kept every case but code 1 at PW 1 and 2 at 0.924% or less, against 0.920% before;
+code 1 at PW 1 went from 1.688% to 1.722% worst (next note). The netlists differ in the order of
+their random draws, so the samples cannot be compared one by one.
+
+**Unused DAC taps were recharged from the mirror's diode** (stim_dac, code 1, typical, schematic).
+In the first cut an unused bit's taps floated and climbed from 0.58 to 0.66 V through its idle
+cascode during the gap and the anodic phase, drawing about 13 nA from the mirror's input. That
+current offset part of code 1's fixed charge error. With the taps clamped to the cascode bias while
+unused, code 1 at PW 1 and 2 reads 0.888% and 0.363% at typical against 0.870% and 0.277% before.
+Both cases stay listed with the code-1 rows.
+
+**Floating nodes of the first cut** (held_states and stim_dac_bits, operating points at each
+corner, schematic; raw_steps on scratch runs of top and stim at typical). The held up shifter's
+`sa`, `sb` and `tb`, the POR's `extra` and its NAND stack, the comparator's tail with its clock low,
+the hold gate's and the compliance detector's stack nodes, five stack nodes of the watchdog and,
+in stim_dac, the feed, both reference taps, the mirror's taps, idle_join, every unused bit's taps
+and the OUT cascodes' gate line had no DC path in one state or another; 39 of 542 nodes of the
+control blocks sat more than 0.3 V from their state's level. With the array off, stim_dac's feed
+rested at 3.63 V on a 3.3 V supply and a scratch operating point at code 1 sank 10.3 uA instead of
+8.0 uA. Each node now has a clamp gated by its block's own enable, to the level that its
+neighbour is forced to. The up shifter lost the hold devices that its forced state makes
+redundant (18 to 16 devices) and clamps `sa` to VDDA in hold.
+
+**The slimmer shifter without its pull-up in hold moved OUT before release** (top at the three
+corners). With only the weak cross-coupled load lifting `a` while VDDA ramps, the peak of OUT -
+VMID before the enable edge read 5.07, 8.87 and 3.32 mV against 2.63, 5.09 and 2.03 mV. The
+forcing device stays.
+
+**Clamps on the watchdog's untripped stack drew crowbar current** when their gates were the slow
+sense nodes: 3.95 uA instead of 1.59 uA tripped at fast_hot, with 0.2 mA peaks at each trip. The
+latch's output now heads the PMOS stack and both clamps switch with it: 1.60 uA.
+
+**raw_steps flags nodes that are not floating.** On a scratch top run at typical the trim DAC's
+bias nodes stepped back and forth by 15 to 55 uV at almost every point. With `.option bypass=0`
+the same nodes step by a few nV with the same time points, so the steps come from bypassed devices
+and not from a missing DC path. A node that still drifts with bypass off is a floating one.
+
+**The clock sets the time step, not the floating nodes** (stim at typical, first cut and this
+change, saved time axis). Between pairs each CLK edge is a pair of breakpoints of its PULSE source,
+after which ngspice starts again at a tenth of the step before and doubles it up to the 100 ns
+maximum: 17 points each half cycle, 34.5 a microsecond, with or without the floating nodes. While
+the watchdog is armed its clock shifter and ramp resets switch on every edge and the truncation
+error holds 80 to 97 points a microsecond. The ties therefore did not cut the time points (top at
+typical: 3513 accepted before and 3564 after); the cost came down through fewer devices and KLU.
+A 200 ns maximum step gave 46829 accepted points against 48923 and no shorter run.
+
+**KLU moved the whole-circuit figures by the solver's rounding only** (top at the three corners,
+output stage extracted, the same circuit with and without `.options klu`). The offset moved by
+0.004 to 0.037 mV, the release peak by up to 0.21 mV, the gain by 0.003 V/V and the supply current
+by 0.02 uA, each far inside the digit that its row needs; the trim code and the calibration time
+were the same. The factor and solve time of a pulse run fell from 273 to 109 s.
+
+**The stopped clock's source kept cutting the time step** (stim_clock_stop at typical). The bench
+gated a free-running PULSE source with a B-source, so its breakpoints went on after the clock had
+stopped. A PULSE source with the number of pulses that end before the cut gives the same waveform;
+the run went from 868 s of analysis on a loaded machine to 292 s, with 20843 time points.
+
+**The disabled output stage leaked 61 nA into OUT at fast_hot** (stage_leak, extracted, OUT 0.5 V
+below VDDA). Switching the OTA tails off with the enable put both gates on their rails and took it
+to 53 nA, not the 1.5 times the plan expected. The drawn MN fingers are 6 um wide and fall in a
+leakier bin of the kit's model than the schematic's 48 um devices (35 nA on the schematic): at
+4.5 V across L 0.5 the leak is drain-induced barrier lowering. MN, OTA_P's mirror pair and the
+sink sense device are now L 0.6: 20.5 nA extracted, with the sink short-circuit current at
+4.71 to 5.53 mA and the NMOS local loop at 61 to 63 degrees. The layout's output columns went from
+a 7.6 to an 8.0 um pitch for the longer fingers' diffusion spacing.
