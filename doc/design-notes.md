@@ -400,3 +400,21 @@ leakier bin of the kit's model than the schematic's 48 um devices (35 nA on the 
 sink sense device are now L 0.6: 20.5 nA extracted, with the sink short-circuit current at
 4.71 to 5.53 mA and the NMOS local loop at 61 to 63 degrees. The layout's output columns went from
 a 7.6 to an 8.0 um pitch for the longer fingers' diffusion spacing.
+
+**Switching the stage's OTA tails off moved the DAC's balance at PW 1** (stim_dac at code 1 and 63,
+PW 1, typical and fast_hot, the collapsed array with each variant of the stage, extracted). With
+the first cut's stage code 63 at PW 1 read 0.473%; with the tails switched off it read 0.703%, and
+with MN at L 0.6 as well 0.774%. Over 60 runs of the mismatch set the means at PW 1 went from
+0.42% to 0.75% (code 32) and from 0.48% to 0.74% (code 63), with 8 and 2 runs over 1%. The
+stage's own capacitance at OUT is 9.27 to 9.30 pF at VMID - 0.5 V, VMID and VMID + 0.5 V in both
+stages, and the charge that the stage takes from OUT in each phase is the same within 0.02 pC;
+what moved is the DAC's own charge (cathodic 501.8 to 501.5 pC, anodic 504.2 to 505.0 pC). With
+the stage given a bias of its own, the first cut's stage read 0.552% and the new one 0.711%, so
+part of the first cut's margin came from the OUT steps coupling into nb and pb through the live
+tails. The rest is not traced yet, and the cases stay under the two charge-mismatch rows in
+signoff/pending; code 1 at fast_hot went the other way, 3.49% to 2.05%, with the smaller leak.
+
+**The untrimmed offset's reported sigma moved from 23.9 to 37.1 mV** (untrimmed over the 20-run set
+at typical, in the sign-off run of this change). The collapsed preamp tails changed the order of the
+random draws, not their spread: over 60 runs the circuit before and after that change gave 31.7 and
+31.8 mV, and the 20-run figures of the two were 22.0 and 37.1 mV.

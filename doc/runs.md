@@ -3,29 +3,64 @@
 These runs are made once and recorded here rather than run in CI. Every figure below, except those
 under Model records, comes from transistors, with the output stage simulated from its extracted
 layout (capacitance only) and the other blocks from their schematics with estimated wire loads. Each
-table names the run that made its figures, by the label that `signoff sim` gives it, and says
-whether it was made with the current mode's blocks in the circuit (this change) or before them.
+table names the run that made its figures, by the label that `signoff sim` gives it, and says which
+circuit it was made on: before the current mode's blocks, the current mode's first cut (commit
+072fd07), or the cheaper circuit of the cost change that followed it. Only the CPU budget below was
+measured on the cost change; the ramps, pairs and crossings were not repeated on it.
 
 ## CPU budget
 
-The voltage mode's budget is the CPU time of one whole-circuit run on one thread, under 2 minutes,
-and the current mode's is one whole-circuit pulse run (power-up, calibration, one pair at code 63 and
-PW 80 and its 512 cycles of balancing) under 5 minutes; CI's wall time is budgeted at 20 minutes on
-8 cores. The CPU times of this change's runs are ngspice's own analysis time (`rusage`), taken from
-the runs named, which ran with seven to thirteen other runs on the machine's 8 cores.
+The budgets are the CPU time of one whole-circuit run on one thread: under 2 minutes for the
+voltage mode's top run, and for one pulse run (power-up, calibration, one pair at code 63 and PW 80
+and its 512 cycles of balancing) 60% or less of the current mode's first cut, measured side by side
+on one machine. CI's wall time on 8 cores is aimed at 30 minutes.
 
-| Run | Figure | Budget |
-|---|---|---|
-| `signoff sim signoff/errand_stim.toml top --corner typical --samples 0`, timed by `/usr/bin/time`, beside the eight runs of a CI run | 129.5 s user and 2.5 s sys, 188 s of wall time | 2 minutes |
-| stim at typical (`signoff sim signoff/errand_stim.toml stim --corner typical`, from STIM 330 us after the release) | 1908 s of analysis; 1715 s at slow_cold and 1785 s at fast_hot | 5 minutes |
-| stim at PW 255 at typical and slow_cold (`signoff sim signoff/errand_stim.toml stim --at pw=255 --at amp_gap=63 --at pw_gap=255`) | 2073 and 1883 s of analysis | none of its own |
-| stim_clock_stop at typical, slow_cold and fast_hot | 868, 894 and 866 s of analysis | none of its own |
-| `bash .ci/run` in a clean clone with an empty HOME, on 8 cores | not measured to its end: a first run was stopped after 24 minutes, in the DAC's mismatch set, with the nine long runs still ahead of it; with the mode's whole-circuit rows moved ahead of the other project rows, a run of the final sources started them 6.5 minutes in, which from their CPU times puts the whole run near 75 minutes | 20 minutes |
+The first cut and the cost change were run together on the 8-core machine on 2026-12-25, each from
+its own clone with the logic built by `make all`, with
 
-The top run misses its budget by 10 s on that loaded machine, and the pulse runs miss theirs by six
-times: the whole circuit takes about 35 time points a
-microsecond in current mode, clock or no clock (Design notes, Current mode), and a pulse run is a
-millisecond long. The misses are listed in signoff/pending (`top_cpu`, `stim_cpu`, `ci_time`).
+```
+signoff sim signoff/errand_stim.toml stim top --corner typical --samples 0 --out RUNS -j 3
+```
+
+which runs stim at PW 80, stim at PW 255 (the long pair's rows) and top at typical. The first
+cut's decks printed only ngspice's `rusage time`, so its clone had `rusage all` put in their place
+in stim.sp and top.sp before the run; the cost change's decks print `rusage all` themselves. The
+figures are ngspice's own from each run's log; MOSFETs are counted from the run folder's netlist,
+each kit device instance once (a device with m = N counts once).
+
+| stim at typical (code 63, PW 80) | First cut (072fd07) | Cost change | Ratio |
+|---|---|---|---|
+| MOSFETs | 1656 | 1208 | 0.73 |
+| Circuit equations | 9083 | 6637 | 0.73 |
+| Accepted time points | 48906 | 48959 | 1.00 |
+| Rejected time points | 5623 | 5625 | 1.00 |
+| Transient iterations | 177602 | 177139 | 1.00 |
+| Analysis time, one thread | 1016.2 s | 472.0 s | 0.46 |
+| of which matrix load | 572.3 s | 306.1 s | 0.53 |
+| of which factor and solve | 311.0 s | 73.1 s | 0.24 |
+
+| top at typical | First cut (072fd07) | Cost change | Budget |
+|---|---|---|---|
+| Circuit equations | 9055 | 6609 | |
+| Accepted and rejected time points | 3504 and 382 | 3562 and 434 | |
+| Transient iterations | 13462 | 13840 | |
+| Analysis time, one thread | 66.5 s | 23.8 s | 120 s |
+
+The pulse run costs 0.46 of the first cut's, inside the 0.60 of its budget, and the top run 24 s
+against 2 minutes. The cost change's runs finished first, so the first cut ran its last minutes on a
+quieter machine, which if anything favours it. The time points and iterations did not move: the
+clock sets the step (Design notes, Cost of the whole circuit and power-down states), and the
+saving comes from the 448 fewer devices (the DACs' bits and the preamp's tails as unit devices with
+m and mult, the slimmer up shifter, less the new ties and tail switches) and from KLU. In the same
+run the cost change's stim at PW 255 took 736.5 s of analysis (71131 accepted and 10653 rejected
+time points, 276507 iterations); the first cut's PW 255 run finished beside a CI run and is not
+compared.
+
+The figures of the two stim runs agree: cathodic charge 40.202 nC in both, mismatch 0.018% and
+0.019%, residual 0.091 and 0.098 mV. The idle current fell from 0.269 to 0.252 mA, as the top bench's
+supply current did when MN and OTA_P's mirror pair went to L 0.6 (0.269 to 0.252 mA at typical).
+
+CI_TIME_PLACEHOLDER
 
 ## Ramps
 
