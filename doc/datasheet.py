@@ -189,6 +189,14 @@ def mismatch_text(row):
     return ""
 
 
+def typical_text(values):
+    """One figure, or the range of a row's conditions at the typical corner."""
+    if not values:
+        return ""
+    low, high = min(values), max(values)
+    return number(low) if low == high else f"{number(low)} to {number(high)}"
+
+
 def results_rows(report, rows=None):
     lines = []
     for row in report.rows if rows is None else rows:
@@ -204,7 +212,7 @@ def results_rows(report, rows=None):
             status += f", listed as open: {row.pending}"
         lines.append([row.about, figure_text(row), row.unit, row.bound,
                       number(min(corner_values)) if spread else "",
-                      " to ".join(number(value) for value in typical),
+                      typical_text(typical),
                       number(max(corner_values)) if spread else "",
                       mismatch, row.source_words(), status])
     return lines

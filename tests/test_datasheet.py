@@ -188,6 +188,20 @@ class KnownAnswer(unittest.TestCase):
         self.assertEqual(columns, {"frequency": [1000.0, 100000.0], "zmag": [0.5, 9.25]})
 
 
+class TypicalColumn(unittest.TestCase):
+    """A row with several conditions at the typical corner shows their range, in either order."""
+
+    def test_several_conditions_give_their_range(self):
+        self.assertEqual(datasheet.typical_text([0.9, 0.3, 0.06]), "0.06000 to 0.9000")
+        self.assertEqual(datasheet.typical_text([0.06, 0.3, 0.9]), "0.06000 to 0.9000")
+
+    def test_one_condition(self):
+        self.assertEqual(datasheet.typical_text([2.5]), "2.500")
+
+    def test_no_value(self):
+        self.assertEqual(datasheet.typical_text([]), "")
+
+
 class CurrentMode(unittest.TestCase):
     def setUp(self):
         self.report = load_report(CURRENT, CASES / "current")

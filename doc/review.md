@@ -49,14 +49,27 @@ the combined logic, and `sar_flow` routes the combined logic with 0 violations, 
 and 498.7 ns and hold slack 0.88 and 0.23 ns at the slow and fast Liberty corners. The model's
 code error is 0 at each corner in the same run.
 
-The first four planted faults were caught in the sign-off run of the previous change; the two new
-ones were checked each on a patched copy of the repository with the row's bench:
+Every planted fault was caught in the clean-clone CI run of the cost change (`.ci/run`, 2026-12-25),
+each on the copy that `signoff run` patches:
 
 | Fault | Slip | Caught by | Result |
 |---|---|---|---|
-| trim_copy_parallel | the trim DAC's tail copy drawn with its four units in parallel | offset_after_cal | 15.8 mV at slow_cold, 2 corners outside. On a patched copy the model bench's trim_step_mv reads 15.35 mV against 3.72 mV at typical, and its offset_code32_mv -920 mV against 3.41 mV |
-| por_sense_short | the POR's sense device at L 0.8 um instead of 8 um | por_release | 1.22 to 1.45 V, all 3 corners outside 2.4 to 2.9 V |
+| trim_copy_parallel | the trim DAC's tail copy drawn with its four units in parallel | offset_after_cal | 11.84 and 15.58 mV at typical and slow_cold, 9.19 mV at fast_hot: 2 corners outside. On a patched copy the model bench's trim_step_mv reads 15.35 mV against 3.72 mV at typical, and its offset_code32_mv -920 mV against 3.41 mV |
+| por_sense_short | the POR's sense device at L 0.8 um instead of 8 um | por_release | 1.334, 1.452 and 1.234 V at typical, slow_cold and fast_hot, all 3 corners outside 2.4 to 2.9 V |
 | sync_reset_dropped | the reset synchroniser without its asynchronous reset | sar_reset | 6 unknown outputs |
-| tap_on_fb_track | the feedback tap drawn on the FB track (signoff/output_stage.toml) | LVS of output_stage | FB merged into OUT: 20 nets in the layout against 21 |
-| anodic_count_from_pw | the anodic phase counted from the latched PW instead of the cathodic cycles that ran | stim_bench | 36 failures (on a patched copy, `sh tests/stim_bench.sh`) |
-| stim_bit5_short | the DAC's bit 5 drawn with 31 units | stim_dnl | dnl_lsb 0.966, 0.962 and 0.974 LSB at typical, slow_cold and fast_hot against 0.5 (on a patched copy, schematic) |
+| tap_on_fb_track | the feedback tap drawn on the FB track (signoff/output_stage.toml) | LVS of output_stage | FB merged into OUT: 22 nets in the layout against 23 |
+| anodic_count_from_pw | the anodic phase counted from the latched PW instead of the cathodic cycles that ran | stim_bench | 36 failures |
+| stim_bit5_short | the DAC's bit 5 drawn with 31 units (its three unit devices at m = 31) | stim_dnl | dnl_lsb 0.968, 0.965 and 0.976 LSB at typical, slow_cold and fast_hot against 0.5 |
+
+## Power-down and cost round
+
+The round's findings (N1 to N5) with their tests. Figures from the clean-clone CI run of the cost
+change unless another run is named.
+
+| Finding | Test or run | Result now |
+|---|---|---|
+| N1 collapsed bits leave the unit's model bin | stim_dac_bits and trim_dac_units at three corners (each collapsed bit or bank against N separate units at its operating point); stim_dnl, stim_dac and top over the 20-run set before and after (Design notes) | met: 7e-4% worst in stim_dac and 2e-9% in the trim DAC against 0.1%. The bits are the unit's device with m and mult at N; nf fingers read 14.0% off at slow_cold on a scratch copy. DNL 0.0009 LSB or less at the corners; top's offset 3.34 mV worst over the set |
+| N2 the stage's leak cannot reach 5 nA | stage_leak in signoff/output_stage.toml at three corners, extracted | met against 25 nA: 0.62, 0.16 and 20.5 nA at typical, slow_cold and fast_hot (OUT 0.5 V below VDDA the worse side); 61.3 nA on the first cut's stage. The 5 nA aim is missed: MN's off current at L 0.6 is what remains |
+| N3 VM never released with the clock stopped | stim_clock_stop: OUT's peak from the trip to 20 us after it | not built: `clock_stop_release` in signoff/pending |
+| N4 the CPU budgets did not close | stim and top at typical, first cut against the cost change side by side (Recorded runs, CPU budget); `.ci/run` in a clean clone | met: the pulse run costs 0.46 of the first cut (472 against 1016 s), the top run 24 s against 2 minutes. CI: see Recorded runs, CPU budget |
+| N5 STIM just before BUSY's fall starts a pair | stim_bench cases on both sides of BUSY's fall | not built: `late_stim_edge` in signoff/pending |
