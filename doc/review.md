@@ -2,43 +2,41 @@
 
 Each serious or moderate finding of the Design review (both rounds of the plan and the review of
 the first cut) with the test or run that covers it in the project and its result now. Figures are
-from `signoff run signoff/errand_stim.toml` (`make test` on 2026-12-25, the same run as the README's
+from the clean-clone CI run of the cost change (`.ci/run`, 2026-12-25, the same run as the README's
 table), on transistors with the output stage extracted, unless another run is named.
 
 | Finding | Test or run | Result now |
 |---|---|---|
-| R1 calibration decided on VM's history | top: offset_mv and code at three corners and over the 20-run set; model: code_error at three corners | met: offset 0.21, 2.05 and 1.41 mV at typical, slow_cold and fast_hot, 3.30 mV worst over the 20 runs. The final code is the one just below the untrimmed bench's zero crossing at each corner (31 against 31.06, 32 against 32.73, 30 against 30.37), and the model, calibrated with the same sar_cal and its parameters from the block benches of the same corner, lands on the same code at each corner (code_error 0, 0 and 0 against 1) |
-| R2 trim DAC neutral and step | untrimmed: trim_step_mv and zero_code; model: dac_neutral_code and offset_own_mv, each at three corners | step 3.72, 3.06 and 4.19 mV at OUT; zero crossing at code 31.06, 32.73 and 30.37, inside 31.5 +/- 2. The DAC's own neutral code, from its bit-5 currents, is 31.07, 31.34 and 30.88, so the amplifier's own offset at OUT is -0.06, -4.27 and 2.09 mV |
-| R3 slow ramp calibrates a starved amplifier | tails_ok in the reset (top), supply_rise over the 20-run set, make ramps | supply_rise: 3.42 mV worst at 5.0 V after calibrating at 3.0 V. make ramps (Recorded runs): at slow_cold a 1 ms ramp releases the logic at 2.69 V and ends one code from the 20 us ramp, 0.79 mV. At fast_hot, with IBIAS rising with VDDA, the logic leaves reset at 2.12 V and ends two codes away, 6.66 mV against 1.41 mV. Scratch runs show that the code follows IBIAS during the search, so a different POR trip does not mend it. The miss is listed as `ramp_bias` in signoff/pending |
+| R1 calibration decided on VM's history | top: offset_mv and code at three corners and over the 20-run set; model: code_error at three corners | met: offset 0.19, 2.06 and 1.37 mV at typical, slow_cold and fast_hot, 3.33 mV worst over the 20 runs. The final code is the one just below the untrimmed bench's zero crossing at each corner (31 against 31.06, 32 against 32.73, 30 against 30.36), and the model, calibrated with the same sar_cal and its parameters from the block benches of the same corner, lands on the same code at each corner (code_error 0, 0 and 0 against 1) |
+| R2 trim DAC neutral and step | untrimmed: trim_step_mv and zero_code; model: dac_neutral_code and offset_own_mv, each at three corners | step 3.72, 3.06 and 4.19 mV at OUT; zero crossing at code 31.06, 32.73 and 30.36, inside 31.5 +/- 2. The DAC's own neutral code, from its bit-5 currents, is 31.07, 31.33 and 30.88, so the amplifier's own offset at OUT is -0.04, -4.26 and 2.12 mV |
+| R3 slow ramp calibrates a starved amplifier | tails_ok in the reset (top), supply_rise over the 20-run set, make ramps | supply_rise: 3.73 mV worst at 5.0 V after calibrating at 3.0 V. make ramps (Recorded runs, made on earlier circuits): at slow_cold a 1 ms ramp releases the logic at 2.69 V and ends one code from the 20 us ramp, 0.79 mV. At fast_hot, with IBIAS rising with VDDA, the logic leaves reset at 2.12 V and ends two codes away, 6.66 mV against 1.41 mV. Scratch runs show that the code follows IBIAS during the search, so a different POR trip does not mend it. The miss is listed as `ramp_bias` in signoff/pending |
 | R4 late VLOGIC and the shifter at 1.71 V against 5.0 V | shifters at each corner (level_up_rise, level_up_fall, level_up_hold); por (vlogic_flag_trip); make ramps | both edges flip at every corner against 5.0 V; the static flag trips at 1.27 to 1.36 V. With VLOGIC 200 us late at slow_cold and 5.0 V the logic waits for it and ends at the same code and offset as with VLOGIC on time, 49.5 us after VLOGIC is up. DONE stays under 0.39 V until release in every ramp run |
-| R5 S_fb at OUT | top: gain_vv at three corners; thd at typical | gain 9.96 to 10.01 V/V; THD -60.00 dBc at typical (-60.0045), meeting the stretch goal |
-| R6 output devices too small for the short | short and swing at three corners; top iq_ma over the 20-run set; stability | short 4.50 to 6.18 mA; swing drops under 0.07 V; iq 0.21 to 0.32 mA over the set; local loops 64 to 67 degrees |
-| R7 release kick | top: release_peak_mv, release_charge_nc and pre_release_peak_mv, from the enable edge, at three corners and over the 20-run set | release peak 11.7, 8.5 and 16.4 mV at typical, slow_cold and fast_hot, 16.4 mV worst over the set, against 20 mV; charge 0.061 nC worst; peak before the enable edge 4.3 mV worst |
-| R8 local loops unmeasurable | stability: pm_pside_deg and pm_nside_deg with the other gate held, combined loop, crossovers | 64.2 to 66.9 degrees at 3.0 to 3.5 MHz; combined loop 75 to 77 degrees |
-| R9 CPU time | one top run's CPU time; the whole CI run's wall time | 56 s of CPU time for a top run at typical on one thread (Recorded runs, CPU budget), against 2 minutes. The CI run now also holds the model bench at three corners, the logic's three benches and three more faults, and `make test` took 9 min 9 s on 8 cores (11 min 50 s in an earlier run of the same benches), against 30 minutes |
+| R5 S_fb at OUT | top: gain_vv at three corners; thd at typical | gain 9.96 to 10.01 V/V; THD -60.13 dBc at typical, meeting the stretch goal |
+| R6 output devices too small for the short | short and swing at three corners; top iq_ma over the 20-run set; stability | short 4.49 to 5.68 mA; swing drops under 0.07 V; iq 0.21 to 0.30 mA over the set; local loops 61.0 to 63.8 degrees |
+| R7 release kick | top: release_peak_mv, release_charge_nc and pre_release_peak_mv, from the enable edge, at three corners and over the 20-run set | release peak 7.6, 6.1 and 9.6 mV at typical, slow_cold and fast_hot, 11.2 mV worst over the set, against 20 mV; charge 0.057 nC worst; peak before the enable edge 5.6 mV worst |
+| R8 local loops unmeasurable | stability: pm_pside_deg and pm_nside_deg with the other gate held, combined loop, crossovers | 61.0 to 63.8 degrees at 2.9 to 3.3 MHz; combined loop 72 to 75 degrees |
+| R9 CPU time | one top run's CPU time; the whole CI run's wall time | 23.8 s of CPU time for a top run at typical on one thread (Recorded runs, CPU budget), against 2 minutes; CI's wall time is under Recorded runs, CPU budget |
 | R10 cal_time at slow_cold | top at slow_cold: cal_time_us from the source's own ramp | 49.5 us at slow_cold |
-| S1 offset against a rising supply | supply_rise over the 20-run set (offset_after_supply_rise) | 3.42 mV worst at 5.0 V after calibrating at 3.0 V, against 10 mV |
+| S1 offset against a rising supply | supply_rise over the 20-run set (offset_after_supply_rise) | 3.73 mV worst at 5.0 V after calibrating at 3.0 V, against 10 mV |
 | S2 VLOGIC flag as a latch | por (vlogic_flag_trip); shifters (level_up_hold) | static flag tripping at 1.27 to 1.36 V; the shifters hold their safe state with VLOGIC at 0 V at every corner |
-| S3 limiter loop | short as a transient after release; stability (phase_margin_limit_source, phase_margin_limit_sink) | settled currents 4.50 to 6.18 mA with no ripple; limiter loops 52.3 degrees worst (sink, slow_cold) |
+| S3 limiter loop | short as a transient after release; stability (phase_margin_limit_source, phase_margin_limit_sink) | settled currents 4.49 to 5.68 mA; limiter loops 55.9 degrees worst (sink, slow_cold) |
 | C1 enable edge kicked OUT before DONE | top: release rows from the enable edge, as in R7 | as in R7 |
 | C2 tail-replica loop | stability (phase_margin_tail_replica) | 83.9 to 85.3 degrees with 1 pF on the branch node |
 | C3 CPU budget judged on a loaded run | Recorded runs, CPU budget | as in R9 |
 
 ## Current mode
 
-The mode's own round of review (M1 to M5) with its tests. The whole-circuit figures are from
-`signoff sim` of the sign-off configuration's benches stim and stim_clock_stop at each corner on
-2026-12-25 (transistors, output stage extracted), with the pair starting 330 us after the release;
-the block figures from the same command on stim_dac, stim_dnl, stim_compliance and watchdog
-(schematic, output stage extracted where the bench holds it). Each of these benches is in CI.
+The mode's own round of review (M1 to M5) with its tests. The figures are from the clean-clone CI
+run of the cost change (`.ci/run`, 2026-12-25): the whole-circuit benches stim and stim_clock_stop
+on transistors with the output stage extracted, with the pair starting 330 us after the release,
+and the block benches stim_dac, stim_dnl, stim_compliance and watchdog on their schematics, with
+the output stage extracted where the bench holds it.
 
-| Finding | Test or run | Result now |
-|---|---|---|
-| M1 stopped clock leaves the phase on | stim_clock_stop (dac_off_us, residual_mv) at three corners; watchdog (trip times, no false trip at 1 MHz with 50 ns edges and 40/60 duty, latched, reset); stim_bench (the clock stopped in each phase and in the gap) | met: the DAC's current is under 1% of its 498 to 504 uA 3.05, 3.61 and 2.52 us after the last CLK edge at typical, slow_cold and fast_hot, and the double layer is back within 0.30, 0.36 and 0.30 mV of its value before the pair 500 us later (peak -61 to -67 mV). The watchdog bench trips 3.06, 3.62 and 2.50 us after the last edge at typical, slow_cold and fast_hot, with no false trip at 1 MHz; before its clock input was gated by arm it tripped 2.50 to 3.66 us over the corners and six crossings and 2.93 to 3.13 us over a 20-run set at typical |
-| M2 compliance at PW 255 | stim at PW 255 (stim_long_mismatch, stim_long_residual, stim_long_clipped, stim_long_not_clipped); stim_compliance (current within 2% at 0.5 V from either rail, the detector tripping before 1%); stim_bench (trips on the first, a middle and the last cathodic cycle and in the anodic phase) | stim_compliance: the sink loses 0.16, 0.13 and 0.23% and the source 0.34, 0.24 and 0.60% at 0.5 V from the rail; the detector trips with the current 0.43 to 0.86% down, and stays quiet at 0.5 V from either rail. At PW 255 the cathodic phase ends after 164 and 143 cycles at typical and slow_cold with CLIP high, and the anodic phase runs as many: mismatch 0.077 and 0.021%, residual 0.40 and 0.25 mV; at fast_hot the pair runs its 255 cycles with CLIP low, 0.167% and 0.89 mV (the first pair of make pairs) |
-| M3 settling lead and cold anodic start | stim_dac at codes 1, 32 and 63 and PW 1, 2 and 80 at three corners and over the 20-run set at typical (mismatch_pct, mismatch_pc, settle_error_pct) | the lead leaves the array within 0.0021% of its current. Mismatch 0.53% or less in every case at every corner but code 1 at PW 1 and 2 at fast_hot, 3.66% and 1.98% (0.30 and 0.32 pC), and over the set 0.92% or less but code 1 at PW 1 and 2, 1.69% and 1.08%. Listed in signoff/pending (Design notes, Current mode) |
-| M4 residual from the electrode's leak | stim (residual_mv at every corner) and stim at PW 255; make pairs (Recorded runs) | at PW 80 the double layer at BUSY's fall is within 0.091, 0.036 and 0.064 mV of its value before the pair at typical, slow_cold and fast_hot; at PW 255 0.40, 0.25 and 0.89 mV. make pairs at fast_hot: the second pair, fired 1.5 us after BUSY fell, ends within 0.89 mV of the value before the first; the run at typical did not finish (Recorded runs, Two pairs) |
-| M5 AMP and PW live | stim (AMP stepped from 63 to 32 and PW from 80 to 40 in the gap); stim_bench (changes in every phase and in the gap) | cathodic charge 40.20, 39.84 and 40.28 nC against 40.3 nC +/- 5%, mismatch 0.018, 0.082 and 0.138%; stim_bench: failures = 0 over 38 cases |
+| M1 stopped clock leaves the phase on | stim_clock_stop (dac_off_us, residual_mv) at three corners; watchdog (trip times, no false trip at 1 MHz with 50 ns edges and 40/60 duty, latched, reset); stim_bench (the clock stopped in each phase and in the gap) | met: the DAC's current is under 1% of its phase value 2.95, 3.59 and 2.49 us after the last CLK edge at typical, slow_cold and fast_hot, and the double layer is back within 0.28, 0.35 and 0.30 mV of its value before the pair 500 us later. The watchdog bench trips 3.06, 3.62 and 2.49 us after the last edge (clock stopped low), with no false trip at 1 MHz |
+| M2 compliance at PW 255 | stim at PW 255 (stim_long_mismatch, stim_long_residual, stim_long_clipped, stim_long_not_clipped); stim_compliance (current within 2% at 0.5 V from either rail, the detector tripping before 1%); stim_bench (trips on the first, a middle and the last cathodic cycle and in the anodic phase) | stim_compliance: the sink loses 0.16, 0.13 and 0.23% and the source 0.34, 0.24 and 0.60% at 0.5 V from the rail; the detector trips with the current 0.44 to 0.86% down, and stays quiet at 0.5 V from either rail. At PW 255 the pair clips at typical and slow_cold with CLIP high and runs its 255 cycles at fast_hot with CLIP low: mismatch 0.078, 0.018 and 0.176%, residual 0.41, 0.26 and 0.89 mV |
+| M3 settling lead and cold anodic start | stim_dac at codes 1, 32 and 63 and PW 1, 2 and 80 at three corners and over the 20-run set at typical (mismatch_pct, mismatch_pc, settle_error_pct) | the lead leaves the array within 0.0021% of its current. Mismatch 0.91% or less in every case at every corner but code 1 at PW 1 and 2 at fast_hot, 2.05% and 1.01% (0.165 and 0.163 pC); over the set code 1 at PW 1 reaches 1.38%, and code 32 and 63 at PW 1 1.28% and 1.16% since the stage's OTA tails are switched off. Listed in signoff/pending (Design notes) |
+| M4 residual from the electrode's leak | stim (residual_mv at every corner) and stim at PW 255; make pairs (Recorded runs) | at PW 80 the double layer at BUSY's fall is within 0.098, 0.037 and 0.071 mV of its value before the pair at typical, slow_cold and fast_hot; at PW 255 0.41, 0.26 and 0.89 mV. make pairs (first cut) at fast_hot: the second pair, fired 1.5 us after BUSY fell, ends within 0.89 mV of the value before the first; the run at typical did not finish (Recorded runs, Two pairs) |
+| M5 AMP and PW live | stim (AMP stepped from 63 to 32 and PW from 80 to 40 in the gap); stim_bench (changes in every phase and in the gap) | cathodic charge 40.20, 39.84 and 40.28 nC against 40.3 nC +/- 5%, mismatch 0.019, 0.079 and 0.148%; stim_bench: failures = 0 over 38 cases |
 
 ## Model, logic and planted faults
 
