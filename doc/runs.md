@@ -60,7 +60,24 @@ The figures of the two stim runs agree: cathodic charge 40.202 nC in both, misma
 0.019%, residual 0.091 and 0.098 mV. The idle current fell from 0.269 to 0.252 mA, as the top bench's
 supply current did when MN and OTA_P's mirror pair went to L 0.6 (0.269 to 0.252 mA at typical).
 
-CI_TIME_PLACEHOLDER
+The wall time of CI is that of `.ci/run` in a fresh clone with an empty HOME:
+
+```
+git clone REPOSITORY ci && cd ci && HOME=$(mktemp -d) bash .ci/run
+```
+
+| Attempt | Commit | Wall time | Beside it |
+|---|---|---|---|
+| first cut | 072fd07 | 59 min 28 s | nothing (earlier session's figure) |
+| 1 | 6 commits before this change's last | 30 min 7 s | for its first 11 minutes, the first cut's stim run at PW 255 of the side-by-side measurement above |
+| 2 | this change's last | CI_ATTEMPT_2 | nothing |
+
+In attempt 1 the sign-off run of signoff/errand_stim.toml took 1642 s of its spec check, 135 s of
+faults and the rest in the build, the unit tests, the lock and the output stage's configuration.
+Sign-off runs the locked rows' benches first, so the long whole-circuit runs started 245 to 320 s in,
+behind the top and untrimmed benches' 20-run sets. The longest run, stim at PW 255 at fast_hot
+(where the pair does not clip and the watchdog is armed for 522 us), started at 317 s and ended at
+1637 s; stim at PW 80 took 667 to 693 s and stim_clock_stop 206 to 276 s.
 
 ## Ramps
 
