@@ -69,7 +69,7 @@ git clone REPOSITORY ci && cd ci && HOME=$(mktemp -d) bash .ci/run
 | Attempt | Commit | Wall time | Beside it |
 |---|---|---|---|
 | first cut | 072fd07 | 59 min 28 s | nothing (earlier session's figure) |
-| 1 | 6 commits before this change's last | 30 min 7 s | for its first 11 minutes, the first cut's stim run at PW 255 of the side-by-side measurement above |
+| 1 | c9ab1a2 | 30 min 7 s | for its first 11 minutes, the first cut's stim run at PW 255 of the side-by-side measurement above |
 | 2 | this change's last | CI_ATTEMPT_2 | nothing |
 
 In attempt 1 the sign-off run of signoff/errand_stim.toml took 1642 s of its spec check, 135 s of
