@@ -69,5 +69,5 @@ change unless another run is named.
 | N1 collapsed bits leave the unit's model bin | stim_dac_bits and trim_dac_units at three corners (each collapsed bit or bank against N separate units at its operating point); stim_dnl, stim_dac and top over the 20-run set before and after (Design notes) | met: 7e-4% worst in stim_dac and 2e-9% in the trim DAC against 0.1%. The bits are the unit's device with m and mult at N; nf fingers read 14.0% off at slow_cold on a scratch copy. DNL 0.0009 LSB or less at the corners; top's offset 3.34 mV worst over the set |
 | N2 the stage's leak cannot reach 5 nA | stage_leak in signoff/output_stage.toml at three corners, extracted | met against 25 nA: 0.62, 0.16 and 20.5 nA at typical, slow_cold and fast_hot (OUT 0.5 V below VDDA the worse side); 61.3 nA on the first cut's stage. The 5 nA aim is missed: MN's off current at L 0.6 is what remains |
 | N3 VM never released with the clock stopped | stim_clock_stop: OUT's peak from the trip to 20 us after it | not built: `clock_stop_release` in signoff/pending |
-| N4 the CPU budgets did not close | stim and top at typical, first cut against the cost change side by side (Recorded runs, CPU budget); `.ci/run` in a clean clone | met: the pulse run costs 0.46 of the first cut (472 against 1016 s), the top run 24 s against 2 minutes. CI: see Recorded runs, CPU budget |
+| N4 the CPU budgets did not close | stim and top at typical, first cut against the cost change side by side (Recorded runs, CPU budget); `.ci/run` in a clean clone | met: the pulse run costs 0.46 of the first cut (472 against 1016 s), the top run 24 s against 2 minutes; CI on a clean clone took 30 min 7 s (c9ab1a2, with a first-cut run beside it) and 26 min 22 s (5fda4e0) against the 30 minutes aimed at (Recorded runs, CPU budget) |
 | N5 STIM just before BUSY's fall starts a pair | stim_bench cases on both sides of BUSY's fall | not built: `late_stim_edge` in signoff/pending |

@@ -70,7 +70,7 @@ git clone REPOSITORY ci && cd ci && HOME=$(mktemp -d) bash .ci/run
 |---|---|---|---|
 | first cut | 072fd07 | 59 min 28 s | nothing (earlier session's figure) |
 | 1 | c9ab1a2 | 30 min 7 s | for its first 11 minutes, the first cut's stim run at PW 255 of the side-by-side measurement above |
-| 2 | this change's last | CI_ATTEMPT_2 | nothing |
+| 2 | 5fda4e0 | 26 min 22 s | single-thread block-bench runs of the next issue, one at a time, and logic simulations in Icarus |
 
 In attempt 1 the sign-off run of signoff/errand_stim.toml took 1642 s of its spec check, 135 s of
 faults and the rest in the build, the unit tests, the lock and the output stage's configuration.
