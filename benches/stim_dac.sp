@@ -21,11 +21,16 @@
 .param t_source={t_sink_end+8*cycle}
 .param t_source_end={t_source+pw*cycle}
 .param t_off={settle > 0.5 ? t_sink_end : t_source_end}
-.param extension=2u
+.param extension=1u
+.param c_double=100n
+.param r_charge=10k
 .func bit(x, w) {floor(x/w) - 2*floor(x/(2*w))}
 .csparam t_stop_settle={t_on+14*cycle}
 .csparam t_stop_pair={t_on+(4+2*pw+8)*cycle+extension+1u}
 .csparam extension={extension}
+.csparam c_double={c_double}
+.csparam r_charge={r_charge}
+.csparam t_bits_us={t_bits*1e6}
 .csparam lead_length={4*cycle}
 .csparam half_supply={vdd/2}
 .csparam supply={vdd}
@@ -88,8 +93,8 @@ xdown clip clip_logic vlogic 0 level_down
 clead out vmid 100p
 velectrode_sense out electrode 0
 raccess electrode interface 1k
-rcharge interface vmid 10k
-cdouble interface vmid 100n
+rcharge interface vmid {r_charge}
+cdouble interface vmid {c_double}
 
 * Save
 .save v(on) v(sink) v(source) v(clip) v(interface) v(vmid) i(velectrode_sense)
@@ -143,15 +148,32 @@ if (t_sink_rise lt 0) or (t_sink_fall lt 0) or (t_source_rise lt 0) or (t_source
   quit 1
 end
 
-* Each window runs on past its phase's end by the same 2 us: the 100 pF lead holds I x 1 kohm and
-* the double layer's voltage at the phase's end and hands that charge to the electrode over about
-* 100 ns once the DAC lets go of OUT.
+* Each window runs on past its phase's end by the same 1 us: the 100 pF lead holds I x 1 kohm and
+* the double layer's voltage at the phase's end and hands that charge to the electrode with a time
+* constant of 100 ns once the DAC lets go of OUT, so 1 us leaves under 0.01 % of it. A longer window
+* counts more of the disabled stage's leak, which is not the pair's charge (printed below).
 let t_cathodic_end = t_sink_fall + extension
 let t_anodic_end = t_source_fall + extension
-let charge_cathodic = 0
-let charge_anodic = 0
-meas tran charge_cathodic integ i(velectrode_sense) from=$&t_sink_rise to=$&t_cathodic_end
-meas tran charge_anodic integ i(velectrode_sense) from=$&t_source_rise to=$&t_anodic_end
+* A window's charge is read from the electrode's own state: what passed the access resistance is
+* the double layer's change of charge plus what leaked through Rct meanwhile. The double layer moves
+* slowly, so its few time points give both terms exactly; the access current itself has 100 ns
+* edges, and its trapezoid over the bench's time points misread a PW-1 phase by up to 2 pC at code
+* 63 (against a run at a 10 ns step).
+let double_layer = v(interface) - v(vmid)
+let dl_c_start = 0
+let dl_c_end = 0
+let dl_c_area = 0
+let dl_a_start = 0
+let dl_a_end = 0
+let dl_a_area = 0
+meas tran dl_c_start find double_layer at=$&t_sink_rise
+meas tran dl_c_end find double_layer at=$&t_cathodic_end
+meas tran dl_c_area integ double_layer from=$&t_sink_rise to=$&t_cathodic_end
+meas tran dl_a_start find double_layer at=$&t_source_rise
+meas tran dl_a_end find double_layer at=$&t_anodic_end
+meas tran dl_a_area integ double_layer from=$&t_source_rise to=$&t_anodic_end
+let charge_cathodic = c_double * (dl_c_end - dl_c_start) + dl_c_area / r_charge
+let charge_anodic = c_double * (dl_a_end - dl_a_start) + dl_a_area / r_charge
 let charge_cathodic_pc = -1e12 * charge_cathodic
 let charge_anodic_pc = 1e12 * charge_anodic
 if (charge_cathodic_pc le 0) or (charge_anodic_pc le 0)
@@ -161,8 +183,18 @@ end
 let mismatch_pc = charge_cathodic_pc - charge_anodic_pc
 let mismatch_pct = 100 * abs(mismatch_pc) / charge_cathodic_pc
 
+* Leak into OUT with the array off: the electrode's current before any control moves, from the
+* operating point (the disabled output stage and the DAC's own off devices). A constant leak adds
+* -I (Tc + Ta) to Qc - Qa over the two windows; the rest of the mismatch is the pair's own (the
+* mirror's ratio and the fixed charge of the edges).
+let leak_to = t_bits_us * 1e-6 - 100e-9
+meas tran leak_current avg i(velectrode_sense) from=100e-9 to=$&leak_to
+let leak_na = 1e9 * leak_current
+let windows = (t_cathodic_end - t_sink_rise) + (t_anodic_end - t_source_rise)
+let leak_charge_pc = -1e12 * leak_current * windows
+let pair_charge_pc = mismatch_pc - leak_charge_pc
+
 * double layer after each phase, and clip over the whole pair
-let double_layer = v(interface) - v(vmid)
 meas tran double_layer_cathodic find double_layer at=$&t_cathodic_end
 meas tran double_layer_anodic find double_layer at=$&t_anodic_end
 let double_layer_cathodic_mv = 1000 * double_layer_cathodic
@@ -174,6 +206,9 @@ echo charge_cathodic_pc = $&charge_cathodic_pc
 echo charge_anodic_pc = $&charge_anodic_pc
 echo mismatch_pc = $&mismatch_pc
 echo mismatch_pct = $&mismatch_pct
+echo leak_na = $&leak_na
+echo leak_charge_pc = $&leak_charge_pc
+echo pair_charge_pc = $&pair_charge_pc
 echo settle_error_pct = $settle_error
 echo double_layer_cathodic_mv = $&double_layer_cathodic_mv
 echo double_layer_anodic_mv = $&double_layer_anodic_mv

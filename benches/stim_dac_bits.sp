@@ -154,7 +154,8 @@ vunits_idle0 idle_copy0 idle_units0 0
 xunit1_bit0 out_units0 idle_units0 gate_copy0 sink sinkb vss stim_unit
 
 * Pushes against the held levels
-* Off, the feed, the cascode biases and the mirror sit at the rail their neighbours are forced to.
+* Off, the feed, the cascode biases, the mirror and the dummy's drain follower sit at the rail their
+* neighbours are forced to.
 iprobe_feed_copy xdac.feed_copy vss {probe*(1-on_level)}
 iprobe_feed xdac.feed vss {probe*(1-on_level)}
 iprobe_feed_bias xdac.feed_bias vss {probe*(1-on_level)}
@@ -172,6 +173,9 @@ iprobe_reference_tap vdda xdac.reference_tap {probe*(1-on_level)}
 iprobe_cascode_n vdda xdac.cascode_n {probe*(1-on_level)}
 iprobe_cascode_out vdda xdac.cascode_out {probe*(1-on_level)}
 iprobe_cascode_p_sink vdda xdac.cascode_p_sink {probe*(1-on_level)}
+iprobe_dummy_level_top vdda xdac.dummy_level_top {probe*(1-on_level)}
+iprobe_dummy_level vdda xdac.dummy_level {probe*(1-on_level)}
+iprobe_dummy_drain vdda xdac.dummy_drain {probe*(1-on_level)}
 * A steering line that steers nothing sits at vdda.
 iprobe_steer_anodic xdac.steer_anodic vss {probe*(1-on_level*source_level)}
 iprobe_steer_dummy xdac.steer_dummy vss {probe*(1-on_level*(1-source_level))}
@@ -290,7 +294,7 @@ foreach on_state 0 1
                 let found = found + 1
               end
             end
-            foreach node feed_bias_sink reference reference_sink_tap reference_tap cascode_n cascode_out cascode_p_sink
+            foreach node feed_bias_sink reference reference_sink_tap reference_tap cascode_n cascode_out cascode_p_sink dummy_level_top dummy_level dummy_drain
               let off = abs(v(xdac.$node))
               if off gt 0.05
                 echo off its level: $node, on $on_state code $code_state sink $sink_state source $source_state, $&off V

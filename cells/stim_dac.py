@@ -8,6 +8,7 @@ P = dict(
     ps_w=100, ps_l=0.5, ps_nf=2, # PMOS switches
     nc_w=16, nc_l=2, lv_w=200, lv_l=1, sd_w=10, hold_n=8,             # NMOS cascode per unit
     bleed_w=0.42, bleed_l=20, hold_c_w=16,  # cascode_out's pull-down from nb and its capacitor
+    df_w=200, df_l=0.5, df_nf=2,  # dummy's drain follower
 )
 for a in sys.argv[1:]:
     k, v = a.split("=")
@@ -148,8 +149,22 @@ A("* and at 8 uA the step back to conduction took 0.25 pC from each anodic phase
 A("* the dummy cascode share the mirror's drain, which never moves.")
 A(pfet("xmirror", "mirror_tap", "mirror_in", "vdda", P['mir_w'], P['mir_l'], P['mir_nf'], m=P['mir_n']))
 A(pfet("xanodic_cascode", "out", "steer_anodic", "mirror_tap", P['pc_w'], P['pc_l'], P['pc_nf']))
-A(pfet("xdummy_cascode", "vss", "steer_dummy", "mirror_tap", P['pc_w'], P['pc_l'], P['pc_nf']))
+A(pfet("xdummy_cascode", "dummy_drain", "steer_dummy", "mirror_tap", P['pc_w'], P['pc_l'], P['pc_nf']))
 A(pfet("xmirror_tap_clamp", "mirror_tap", "on", "vdda", 1, 0.5) + "   $ the diode side's twin")
+A("")
+A("* dummy's drain at OUT's level")
+A("* At 8 uA the cascodes' Vsg depends on their drain voltage (DIBL at L 0.5): with the dummy draining")
+A("* to vss, mirror_tap stepped 29 mV up at each swap to the anodic cascode, and the charge of the")
+A("* mirror's large drain took 0.07 pC from every anodic phase. An NMOS follower of OUT and a PMOS")
+A("* follower of that put the dummy's drain within a few hundred mV of OUT at any code.")
+A(pfet("xdummy_level_supply", "dummy_level_top", "onb", "vdda", 2, 0.5))
+A(nfet("xdummy_level_shift", "dummy_level_top", "out", "dummy_level", 4, 1) + "   $ one NMOS Vgs below OUT; gate only on OUT")
+A(nfet("xdummy_level_switch", "dummy_level", "on", "dummy_level_sink", 2, 0.5))
+A(nfet("xdummy_level_sink", "dummy_level_sink", "nb", "vss", 2, 2) + "   $ 2 uA")
+A(pfet("xdummy_follower", "vss", "dummy_level", "dummy_drain", P['df_w'], P['df_l'], P['df_nf']) + "   $ one PMOS Vsg above dummy_level at up to 504 uA")
+A(nfet("xdummy_level_top_clamp", "dummy_level_top", "onb", "vss", 1, 0.5) + "   $ off: all three at vss")
+A(nfet("xdummy_level_clamp", "dummy_level", "onb", "vss", 1, 0.5))
+A(nfet("xdummy_drain_clamp", "dummy_drain", "onb", "vss", 1, 0.5))
 A("")
 A("* PMOS steering lines: cascode bias or vdda")
 A(pfet("xanodic_pass_p", "steer_anodic", "sourceb", "cascode_p", P['sd_w'], 0.5))

@@ -180,8 +180,22 @@ xdiode_tap_clamp diode_tap on vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 a
 * the dummy cascode share the mirror's drain, which never moves.
 xmirror mirror_tap mirror_in vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=800 l=4 nf=8 m=4 mult=4 as=232.0 ad=232.0 ps=1000.58 pd=1000.58
 xanodic_cascode out steer_anodic mirror_tap vdda sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=4 as=116.0 ad=116.0 ps=600.58 pd=600.58
-xdummy_cascode vss steer_dummy mirror_tap vdda sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=4 as=116.0 ad=116.0 ps=600.58 pd=600.58
+xdummy_cascode dummy_drain steer_dummy mirror_tap vdda sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=4 as=116.0 ad=116.0 ps=600.58 pd=600.58
 xmirror_tap_clamp mirror_tap on vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ the diode side's twin
+
+* dummy's drain at OUT's level
+* At 8 uA the cascodes' Vsg depends on their drain voltage (DIBL at L 0.5): with the dummy draining
+* to vss, mirror_tap stepped 29 mV up at each swap to the anodic cascode, and the charge of the
+* mirror's large drain took 0.07 pC from every anodic phase. An NMOS follower of OUT and a PMOS
+* follower of that put the dummy's drain within a few hundred mV of OUT at any code.
+xdummy_level_supply dummy_level_top onb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xdummy_level_shift dummy_level_top out dummy_level vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ one NMOS Vgs below OUT; gate only on OUT
+xdummy_level_switch dummy_level on dummy_level_sink vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xdummy_level_sink dummy_level_sink nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ 2 uA
+xdummy_follower vss dummy_level dummy_drain vdda sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=2 as=58.0 ad=58.0 ps=400.58 pd=400.58   $ one PMOS Vsg above dummy_level at up to 504 uA
+xdummy_level_top_clamp dummy_level_top onb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ off: all three at vss
+xdummy_level_clamp dummy_level onb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdummy_drain_clamp dummy_drain onb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * PMOS steering lines: cascode bias or vdda
 xanodic_pass_p steer_anodic sourceb cascode_p vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
