@@ -175,6 +175,7 @@ iprobe_cascode_out vdda xdac.cascode_out {probe*(1-on_level)}
 iprobe_cascode_p_sink vdda xdac.cascode_p_sink {probe*(1-on_level)}
 iprobe_dummy_level_top vdda xdac.dummy_level_top {probe*(1-on_level)}
 iprobe_dummy_level vdda xdac.dummy_level {probe*(1-on_level)}
+iprobe_dummy_level_sink vdda xdac.dummy_level_sink {probe*(1-on_level)}
 iprobe_dummy_drain vdda xdac.dummy_drain {probe*(1-on_level)}
 * A steering line that steers nothing sits at vdda.
 iprobe_steer_anodic xdac.steer_anodic vss {probe*(1-on_level*source_level)}
@@ -294,7 +295,7 @@ foreach on_state 0 1
                 let found = found + 1
               end
             end
-            foreach node feed_bias_sink reference reference_sink_tap reference_tap cascode_n cascode_out cascode_p_sink dummy_level_top dummy_level dummy_drain
+            foreach node feed_bias_sink reference reference_sink_tap reference_tap cascode_n cascode_out cascode_p_sink dummy_level_top dummy_level dummy_level_sink dummy_drain
               let off = abs(v(xdac.$node))
               if off gt 0.05
                 echo off its level: $node, on $on_state code $code_state sink $sink_state source $source_state, $&off V
