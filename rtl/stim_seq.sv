@@ -1,9 +1,10 @@
-// Biphasic pulse sequencer. A rising edge of STIM in current mode, after DONE and with BUSY low,
-// latches AMP and PW, holds the output stage with VM clamped and runs the array through a 4-cycle
-// lead, a cathodic phase of PW cycles, an 8-cycle gap and an anodic phase of as many cycles as the
-// cathodic one ran; it then enables the stage, releases VM one cycle later and keeps BUSY for 512
-// cycles of balancing. A compliance trip ends the cathodic phase early, a watchdog trip abandons the
-// pair; either sets CLIP until the next accepted STIM.
+// Biphasic pulse sequencer. A rising edge of STIM in current mode, after DONE and arriving with BUSY
+// low, latches AMP and PW, holds the output stage with VM clamped and runs the array through a
+// 4-cycle lead, a cathodic phase of PW cycles, an 8-cycle gap and an anodic phase of as many cycles
+// as the cathodic one ran; it then enables the stage, releases VM one cycle later and keeps BUSY for
+// 512 cycles of balancing. A compliance trip in the cathodic phase ends it early; a trip in either
+// phase sets CLIP until the next accepted STIM. A watchdog trip abandons the pair straight into
+// balancing, leaving VM to the watchdog's own release, and sets CLIP too.
 
 module stim_seq (
     input  logic       clk,
@@ -53,18 +54,23 @@ module stim_seq (
   assign sequence_rst_n = release_sync[1];
 
   // Input synchronisers
-  logic [1:0] stim_sync, mode_sync, clip_sync, wd_sync;
+  // BUSY goes through two flip-flops beside STIM's, so each STIM sample comes with the BUSY of its
+  // own edge: a rise is taken only if it arrived with BUSY already low, and one that arrived late in
+  // the balancing and leaves the synchroniser after BUSY's fall is ignored.
+  logic [1:0] stim_sync, busy_sync, mode_sync, clip_sync, wd_sync;
   logic       stim_last;
 
   always_ff @(posedge clk or negedge sequence_rst_n) begin
     if (!sequence_rst_n) begin
       stim_sync <= 2'b00;
+      busy_sync <= 2'b00;
       mode_sync <= 2'b00;
       clip_sync <= 2'b00;
       wd_sync   <= 2'b00;
       stim_last <= 1'b0;
     end else begin
       stim_sync <= {stim_sync[0], stim};
+      busy_sync <= {busy_sync[0], busy};
       mode_sync <= {mode_sync[0], mode};
       clip_sync <= {clip_sync[0], clip_det};
       wd_sync   <= {wd_sync[0], wd};
@@ -73,7 +79,7 @@ module stim_seq (
   end
 
   logic stim_rise, mode_seen, clip_seen, wd_seen;
-  assign stim_rise = stim_sync[1] & ~stim_last;
+  assign stim_rise = stim_sync[1] & ~stim_last & ~busy_sync[1];
   assign mode_seen = mode_sync[1];
   assign clip_seen = clip_sync[1];
   assign wd_seen   = wd_sync[1];
@@ -88,12 +94,14 @@ module stim_seq (
   logic [1:0] pair_tail;      // the array was on one and two edges ago
 
   // Trip windows
-  // A trip reaches the sequencer two edges late, so one seen up to two edges after a phase or the
-  // pair ended still belongs to it.
-  logic clip_window, wd_window, accept;
-  assign clip_window = phase_c_q | phase_a_q | (|phase_tail);
-  assign wd_window   = dac_on_q | (|pair_tail);
-  assign accept      = (state == IDLE) & stim_rise & mode_seen & done & (pw != 8'd0);
+  // A trip reaches the sequencer two edges late. phase_tail[1] is the phase in the cycle whose end
+  // took the detector's sample now seen, so a trip counts only if the detector was high in a phase:
+  // not one in the lead or the gap seen once a phase has started, nor one after the anodic phase. A
+  // watchdog trip seen up to two edges after the pair ended still belongs to it.
+  logic clip_in_phase, wd_window, accept;
+  assign clip_in_phase = clip_seen & phase_tail[1];
+  assign wd_window     = dac_on_q | (|pair_tail);
+  assign accept        = (state == IDLE) & stim_rise & mode_seen & done & (pw != 8'd0);
 
   always_ff @(posedge clk or negedge sequence_rst_n) begin
     if (!sequence_rst_n) begin
@@ -125,7 +133,7 @@ module stim_seq (
       end
 
       // Compliance or watchdog trip
-      if ((clip_window & clip_seen) | (wd_window & wd_seen)) clip <= 1'b1;
+      if (clip_in_phase | (wd_window & wd_seen)) clip <= 1'b1;
 
       case (state)
         IDLE: begin
@@ -153,10 +161,10 @@ module stim_seq (
           end
         end
 
-        // Ends after PW cycles or on a compliance trip
+        // Ends after PW cycles or on a compliance trip in this phase
         CATHODIC: begin
           width <= width + 8'd1;
-          if (clip_seen || width + 8'd1 == pw_q) begin
+          if (clip_in_phase || width + 8'd1 == pw_q) begin
             phase_c_q <= 1'b0;
             timer     <= 9'd0;
             state     <= GAP;
@@ -201,13 +209,18 @@ module stim_seq (
         default: state <= IDLE;
       endcase
 
-      // Watchdog trip: abandon the pair, straight to its end
+      // Watchdog trip: abandon the pair, straight into balancing. In the plan the trip itself
+      // enables the stage and releases VM after a delay of its own in the VDDA domain, without a
+      // clock, so the clamp falls with the array: a cycle of ENABLE here would clamp VM again, once
+      // the clock is back, after the analog side has released it.
       if (dac_on_q & wd_seen) begin
         phase_c_q  <= 1'b0;
         phase_a_q  <= 1'b0;
         dac_on_q   <= 1'b0;
         stage_hold <= 1'b0;
-        state      <= ENABLE;
+        clamp      <= 1'b0;
+        timer      <= 9'd0;
+        state      <= BALANCE;
       end
     end
   end

@@ -1,9 +1,11 @@
 // Self-checking bench of the IP's logic. Each case file sets MODE, AMP and PW at reset and lists
 // timed events (STIM, changes of AMP, PW and MODE, a compliance trip, a stopped clock, a reset),
-// each at a cycle of an anchor: the reset's release, DONE, or a stage of the latest pair. At every
-// rising edge each output is checked against a reference of the sequence kept here as a schedule of
-// edges, and the search outputs against a second, standalone sar_cal. Each failed check is printed
-// once per case, and the count as "failures = N".
+// each at a cycle of an anchor: the reset's release, DONE, or a stage of the latest pair. An event
+// comes a quarter cycle after the anchor's edge; STIM and a trip may come up to 749 ns later still,
+// to place them a fraction of a cycle before an edge. At every rising edge each output is checked
+// against a reference of the sequence kept here as a schedule of edges, and the search outputs
+// against a second, standalone sar_cal. Each failed check is printed once per case, and the count as
+// "failures = N".
 
 `timescale 1ns / 1ps
 
@@ -28,6 +30,8 @@ module stim_bench;
   localparam real WATCHDOG_NS = 3000.0;
   localparam real WATCHDOG_POLL_NS = 50.0;
   localparam real ANALOG_DELAY_NS = 10.0;
+  localparam real DETECTOR_PULSE_NS = 2.0 * HALF_NS;  // a trip outside a phase: one edge samples it
+  localparam int MAX_DELAY_NS = 749;  // an event's extra delay stays within its cycle
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
@@ -107,14 +111,25 @@ module stim_bench;
   end
   always @(negedge dac_on) #(ANALOG_DELAY_NS) wd = 1'b0;
 
-  // Compliance detector: high from its trip until the tripped phase ends
+  // Compliance detector: high from its trip until the phase it tripped in ends; a trip with no phase
+  // on is a pulse of one cycle
   event detector_trip;
-  bit detector_anodic;
+  real detector_delay_ns = 0.0;
   always @(detector_trip) begin
+    if (detector_delay_ns > 0.0) #(detector_delay_ns);
     clip_det = 1'b1;
-    if (detector_anodic) wait (phase_a !== 1'b1);
-    else wait (phase_c !== 1'b1);
+    if (phase_c === 1'b1) wait (phase_c !== 1'b1);
+    else if (phase_a === 1'b1) wait (phase_a !== 1'b1);
+    else #(DETECTOR_PULSE_NS);
     #(ANALOG_DELAY_NS) clip_det = 1'b0;
+  end
+
+  // STIM's rise at a delay after its event
+  event stim_trigger;
+  real stim_delay_ns = 0.0;
+  always @(stim_trigger) begin
+    #(stim_delay_ns);
+    stim = 1'b1;
   end
 
   // Case
@@ -127,6 +142,7 @@ module stim_bench;
   int event_anchor[MAX_EVENTS];
   int event_cycle[MAX_EVENTS];
   int event_value[MAX_EVENTS];
+  int event_delay[MAX_EVENTS];  // ns after the quarter cycle, STIM and trips only
   bit event_fired[MAX_EVENTS];
 
   // Failures, each check once a case
@@ -235,7 +251,8 @@ module stim_bench;
           || key == "expect_pairs" || key == "expect_cathodic" || key == "expect_clip"
           || key == "expect_amp")
         arity = 1;
-      else if (key == "clip" || key == "reset" || key == "stim") arity = 2;
+      else if (key == "reset") arity = 2;
+      else if (key == "clip" || key == "stim") arity = (tokens == 4) ? 3 : 2;  // optional delay
       else if (key == "set_amp" || key == "set_pw" || key == "set_mode" || key == "clock_stop")
         arity = 3;
       else input_error({"case ", case_name, " has an unknown key ", key});
@@ -264,8 +281,6 @@ module stim_bench;
         if (event_count == MAX_EVENTS) input_error({"case ", case_name, " has too many events"});
         if (anchor_number(anchor) == NO_ANCHOR)
           input_error({"case ", case_name, " has an unknown anchor ", anchor});
-        if (key == "clip" && anchor != "cathodic" && anchor != "anodic")
-          input_error({"case ", case_name, " trips the detector outside a phase"});
         if (key == "stim") event_kind[event_count] = STIM;
         else if (key == "set_amp") event_kind[event_count] = SET_AMP;
         else if (key == "set_pw") event_kind[event_count] = SET_PW;
@@ -276,7 +291,10 @@ module stim_bench;
         event_anchor[event_count] = anchor_number(anchor);
         whole(cycle, key, 1, 3000, event_cycle[event_count]);
         event_value[event_count] = 0;
-        if (key == "set_amp") whole(value, key, 0, 63, event_value[event_count]);
+        event_delay[event_count] = 0;
+        if (arity == 3 && (key == "stim" || key == "clip"))
+          whole(value, {key, "'s delay in ns"}, 0, MAX_DELAY_NS, event_delay[event_count]);
+        else if (key == "set_amp") whole(value, key, 0, 63, event_value[event_count]);
         else if (key == "set_pw") whole(value, key, 0, 255, event_value[event_count]);
         else if (key == "set_mode") whole(value, key, 0, 1, event_value[event_count]);
         else if (key == "clock_stop") whole(value, key, 1, 100, event_value[event_count]);
@@ -301,8 +319,11 @@ module stim_bench;
   logic [5:0] reference_amp;
   bit reference_clip, reference_mode;
   bit abandoned;
-  // Inputs at the edges, as the synchronisers take them (0 until they leave reset)
+  // Inputs at the edges, as the synchronisers take them (0 until they leave reset), and the
+  // reference's BUSY and phases in the cycle each edge closes: an input is judged by the stage it
+  // came in, not the one it is seen in
   bit stim_at[4], mode_at[4], clip_at[4], wd_at[4];
+  bit busy_at[4], cathodic_at[4], anodic_at[4];
 
   // Outputs of the DUT's pair, for the case's expected figures
   int pairs_seen;
@@ -321,6 +342,9 @@ module stim_bench;
       mode_at[i] = 0;
       clip_at[i] = 0;
       wd_at[i] = 0;
+      busy_at[i] = 0;
+      cathodic_at[i] = 0;
+      anodic_at[i] = 0;
     end
   endfunction
 
@@ -340,6 +364,7 @@ module stim_bench;
   // Reference at edge n, from the inputs at this edge and the outputs before it
   task automatic reference_edge(input int n, input bit done_before);
     bit busy_before, dac_before, stim_rise, mode_seen, clip_seen, wd_seen;
+    bit stim_came_idle, trip_cathodic, trip_anodic;
     busy_before = spans(n - 1, pair_accept, pair_idle);
     dac_before = spans(n - 1, pair_accept, pair_end);
 
@@ -349,7 +374,13 @@ module stim_bench;
       mode_at[i] = mode_at[i-1];
       clip_at[i] = clip_at[i-1];
       wd_at[i] = wd_at[i-1];
+      busy_at[i] = busy_at[i-1];
+      cathodic_at[i] = cathodic_at[i-1];
+      anodic_at[i] = anodic_at[i-1];
     end
+    busy_at[0] = busy_before;
+    cathodic_at[0] = spans(n - 1, pair_cathodic, pair_gap) && n - 1 < pair_end;
+    anodic_at[0] = spans(n - 1, pair_anodic, pair_end);
     if (!in_reset) release_edges++;
     if (in_reset || release_edges <= RESET_SYNC_EDGES) begin
       stim_at[0] = 0;
@@ -367,6 +398,12 @@ module stim_bench;
     mode_seen = mode_at[SYNC_EDGES];
     clip_seen = clip_at[SYNC_EDGES];
     wd_seen = wd_at[SYNC_EDGES];
+    // STIM's edge came in the cycle closed by the edge that first took it high; one that came while
+    // BUSY was high is ignored even when it is seen after BUSY's fall
+    stim_came_idle = !busy_at[SYNC_EDGES];
+    // The pair met the compliance limit only where the detector was high in a phase
+    trip_cathodic = clip_seen && cathodic_at[SYNC_EDGES];
+    trip_anodic = clip_seen && anodic_at[SYNC_EDGES];
 
     // Mode, and voltage mode's cleared AMP; CLIP holds until the next accepted STIM
     if (!busy_before) begin
@@ -375,7 +412,7 @@ module stim_bench;
     end
 
     // Acceptance
-    if (!busy_before && stim_rise && mode_seen && done_before && pw !== 8'd0) begin
+    if (!busy_before && stim_rise && stim_came_idle && mode_seen && done_before && pw !== 8'd0) begin
       pair_valid = 1;
       abandoned = 0;
       pair_accept = n;
@@ -388,21 +425,21 @@ module stim_bench;
     end
     if (!pair_valid) return;
 
-    // Compliance trip seen in the cathodic phase ends it on this edge
-    if (clip_seen && n > pair_cathodic && n < pair_gap && n <= pair_end) schedule(n - pair_cathodic);
-    // Seen in a phase, or within the synchroniser's delay after it
-    if (clip_seen && ((n > pair_cathodic && n <= pair_gap + SYNC_EDGES && n <= pair_end + SYNC_EDGES)
-                      || (n > pair_anodic && n <= pair_end + SYNC_EDGES)))
-      reference_clip = 1;
+    // A cathodic trip through the synchroniser ends a phase still running on this edge; a trip in
+    // either phase raises CLIP until the next accepted STIM
+    if (trip_cathodic && n < pair_gap && n <= pair_end) schedule(n - pair_cathodic);
+    if (trip_cathodic || trip_anodic) reference_clip = 1;
 
-    // Watchdog trip seen while the array is on abandons the pair
+    // Watchdog trip seen while the array is on abandons the pair. In the plan the trip enables the
+    // stage and releases VM without a clock, so the clamp falls with the array and the 512 cycles
+    // of balancing start on this edge.
     if (wd_seen && n > pair_accept && n <= pair_end + SYNC_EDGES) reference_clip = 1;
     if (wd_seen && dac_before) begin
       abandoned = 1;
       pair_end = n;
       if (pair_gap > n) pair_gap = n;
       if (pair_anodic > n) pair_anodic = n;
-      pair_release = n + 1;
+      pair_release = n;
       pair_idle = pair_release + BALANCE_EDGES;
     end
   endtask
@@ -497,14 +534,18 @@ module stim_bench;
       event_fired[i] = 1;
       case (event_kind[i])
         STIM: begin
-          stim = 1'b1;
+          if (event_delay[i] == 0) stim = 1'b1;
+          else begin
+            stim_delay_ns = event_delay[i];
+            ->stim_trigger;
+          end
           stim_fall_edge = n + stim_width;
         end
         SET_AMP: amp = event_value[i];
         SET_PW: pw = event_value[i];
         SET_MODE: mode = event_value[i];
         CLIP: begin
-          detector_anodic = (event_anchor[i] == ANODIC);
+          detector_delay_ns = event_delay[i];
           ->detector_trip;
         end
         CLOCK_STOP: pause_ns = event_value[i] * 1e3;

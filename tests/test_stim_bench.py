@@ -55,6 +55,23 @@ class KnownAnswers(unittest.TestCase):
         self.assertRegex(result.stdout, r"(?m)^failures = 1$")
 
 
+    # STIM and a trip may come a fraction of a cycle after the quarter cycle; the synchronisers take
+    # them on the same edges, so the answer holds
+    def test_delays_keep_the_answer(self):
+        result = run_bench({"delayed": PAIR.replace("stim done 5", "stim done 5 749")
+                            + "clip cathodic 1 700\nexpect_cathodic 3\nexpect_clip 1\n"})
+        self.assertEqual(result.returncode, 0, result.stdout)
+        self.assertRegex(result.stdout, r"(?m)^case delayed: 1 pairs, cathodic 3, anodic 3, clip 1, ")
+        self.assertRegex(result.stdout, r"(?m)^failures = 0$")
+
+    # The detector may trip outside a phase, as a pulse of one cycle that raises no CLIP
+    def test_trip_outside_phase(self):
+        result = run_bench({"lead_trip": PAIR + "clip lead 1\nexpect_cathodic 3\nexpect_clip 0\n"})
+        self.assertEqual(result.returncode, 0, result.stdout)
+        self.assertRegex(result.stdout, r"(?m)^case lead_trip: 1 pairs, cathodic 3, anodic 3, clip 0, ")
+        self.assertRegex(result.stdout, r"(?m)^failures = 0$")
+
+
 class RefusedCases(unittest.TestCase):
 
     def refused(self, name, text):
@@ -80,6 +97,15 @@ class RefusedCases(unittest.TestCase):
 
     def test_unknown_anchor(self):
         self.refused("unknown_anchor", PAIR + "set_amp middle 2 5\n")
+
+    def test_delay_out_of_range(self):
+        self.refused("delay_out_of_range", PAIR.replace("stim done 5", "stim done 5 750"))
+
+    def test_garbled_delay(self):
+        self.refused("garbled_delay", PAIR + "clip cathodic 1 7o\n")
+
+    def test_delay_on_reset(self):
+        self.refused("delay_on_reset", PAIR + "reset cathodic 1 100\n")
 
     def test_missing_expectation(self):
         self.refused("missing_expectation", PAIR.replace("expect_pairs 1\n", ""))
