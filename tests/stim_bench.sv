@@ -318,7 +318,7 @@ module stim_bench;
   int pair_width;  // latched PW
   logic [5:0] reference_amp;
   bit reference_clip, reference_mode;
-  bit abandoned;
+  bit watchdog_cut;  // the watchdog ended a phase of the pair, so its phases need not balance
   // Inputs at the edges, as the synchronisers take them (0 until they leave reset), and the
   // reference's BUSY and phases in the cycle each edge closes: an input is judged by the stage it
   // came in, not the one it is seen in
@@ -414,7 +414,7 @@ module stim_bench;
     // Acceptance
     if (!busy_before && stim_rise && stim_came_idle && mode_seen && done_before && pw !== 8'd0) begin
       pair_valid = 1;
-      abandoned = 0;
+      watchdog_cut = 0;
       pair_accept = n;
       pair_cathodic = n + LEAD_EDGES;
       pair_width = pw;
@@ -430,12 +430,16 @@ module stim_bench;
     if (trip_cathodic && n < pair_gap && n <= pair_end) schedule(n - pair_cathodic);
     if (trip_cathodic || trip_anodic) reference_clip = 1;
 
-    // Watchdog trip seen while the array is on abandons the pair. In the plan the trip enables the
-    // stage and releases VM without a clock, so the clamp falls with the array and the 512 cycles
-    // of balancing start on this edge.
-    if (wd_seen && n > pair_accept && n <= pair_end + SYNC_EDGES) reference_clip = 1;
+    // Watchdog trip: CLIP, and the pair's phases need not balance, even for a trip seen just after
+    // the pair's normal end, which has turned the last phase cycles off all the same
+    if (wd_seen && n > pair_accept && n <= pair_end + SYNC_EDGES) begin
+      reference_clip = 1;
+      watchdog_cut = 1;
+    end
+    // Seen while the array is on, it abandons the pair. In the plan the trip enables the stage and
+    // releases VM without a clock, so the clamp falls with the array and the 512 cycles of
+    // balancing start on this edge.
     if (wd_seen && dac_before) begin
-      abandoned = 1;
       pair_end = n;
       if (pair_gap > n) pair_gap = n;
       if (pair_anodic > n) pair_anodic = n;
@@ -642,7 +646,7 @@ module stim_bench;
                                             anchor_name(event_anchor[i]), event_cycle[i]));
     if (pairs_seen != expect_pairs)
       fail("pairs", $sformatf("%0d pairs, expected %0d", pairs_seen, expect_pairs));
-    if (pairs_seen > 0 && !abandoned && anodic_seen != cathodic_seen)
+    if (pairs_seen > 0 && !watchdog_cut && anodic_seen != cathodic_seen)
       fail("balance", $sformatf("anodic %0d cycles against cathodic %0d", anodic_seen, cathodic_seen));
     if (expect_cathodic >= 0 && cathodic_seen != expect_cathodic)
       fail("cathodic_cycles", $sformatf("%0d cycles, expected %0d", cathodic_seen, expect_cathodic));
