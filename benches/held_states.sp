@@ -72,12 +72,12 @@ xpor_tails vdda 0 vlogic nb pb 0 por_ready_tails por_hold_tails por
 * clock_watchdog: disarmed with CLK low and high; disarmed in the POR's hold; the same with VLOGIC
 * lost; armed with CLK stopped low and high, which in DC is tripped
 vwd_d vdda vdda_wd_d 0
-xwd_dl 0 0 0 wd_trip_dl wd_hold_dl nb pb vlogic vdda_wd_d 0 clock_watchdog
-xwd_dh vlogic 0 0 wd_trip_dh wd_hold_dh nb pb vlogic vdda_wd_d 0 clock_watchdog
-xwd_p 0 0 vdda wd_trip_p wd_hold_p nb pb vlogic vdda 0 clock_watchdog
-xwd_0 0 0 vdda wd_trip_0 wd_hold_0 nb pb vlogic_off vdda 0 clock_watchdog
-xwd_tl 0 vlogic 0 wd_trip_tl wd_hold_tl nb pb vlogic vdda 0 clock_watchdog
-xwd_th vlogic vlogic 0 wd_trip_th wd_hold_th nb pb vlogic vdda 0 clock_watchdog
+xwd_dl 0 0 0 wd_trip_dl wd_hold_dl wd_clamp_hold_dl nb pb vlogic vdda_wd_d 0 clock_watchdog
+xwd_dh vlogic 0 0 wd_trip_dh wd_hold_dh wd_clamp_hold_dh nb pb vlogic vdda_wd_d 0 clock_watchdog
+xwd_p 0 0 vdda wd_trip_p wd_hold_p wd_clamp_hold_p nb pb vlogic vdda 0 clock_watchdog
+xwd_0 0 0 vdda wd_trip_0 wd_hold_0 wd_clamp_hold_0 nb pb vlogic_off vdda 0 clock_watchdog
+xwd_tl 0 vlogic 0 wd_trip_tl wd_hold_tl wd_clamp_hold_tl nb pb vlogic vdda 0 clock_watchdog
+xwd_th vlogic vlogic 0 wd_trip_th wd_hold_th wd_clamp_hold_th nb pb vlogic vdda 0 clock_watchdog
 
 * comparator: clock low, VM above and below VMID and near either rail, each holding a decision
 vcmp vdda vdda_cmp 0
@@ -148,6 +148,7 @@ foreach tok
 + xwd_dl.ramp_high hi xwd_dl.high_sink lo xwd_dl.sense_high lo
 + xwd_dl.tripped_stack lo xwd_dl.tripped lo xwd_dl.untripped_stack_1 hi xwd_dl.untripped_stack_2 hi xwd_dl.untripped hi
 + xwd_dl.trip_inverted hi wd_trip_dl lo xwd_dl.hold_stack hi xwd_dl.hold_inverted hi wd_hold_dl lo
++ xwd_dl.release_ramp hi xwd_dl.release_sink lo xwd_dl.release_sense lo xwd_dl.release_sharp hi wd_clamp_hold_dl lo
 * disarmed, CLK high
 + xwd_dh.idle_sense hi xwd_dh.armed lo xwd_dh.clear hi xwd_dh.clock_inverted logic_hi xwd_dh.clock_gate_stack logic_hi
 + xwd_dh.clock_gated lo xwd_dh.shifted_not_clock hi xwd_dh.shifted_clock hi xwd_dh.pull_not_clock hi xwd_dh.pull_clock hi
@@ -155,6 +156,7 @@ foreach tok
 + xwd_dh.ramp_high hi xwd_dh.high_sink lo xwd_dh.sense_high lo
 + xwd_dh.tripped_stack lo xwd_dh.tripped lo xwd_dh.untripped_stack_1 hi xwd_dh.untripped_stack_2 hi xwd_dh.untripped hi
 + xwd_dh.trip_inverted hi wd_trip_dh lo xwd_dh.hold_stack hi xwd_dh.hold_inverted hi wd_hold_dh lo
++ xwd_dh.release_ramp hi xwd_dh.release_sink lo xwd_dh.release_sense lo xwd_dh.release_sharp hi wd_clamp_hold_dh lo
 * disarmed in the POR's hold
 + xwd_p.idle_sense hi xwd_p.armed lo xwd_p.clear hi xwd_p.clock_inverted logic_hi xwd_p.clock_gate_stack logic_hi
 + xwd_p.clock_gated lo xwd_p.shifted_not_clock hi xwd_p.shifted_clock hi xwd_p.pull_not_clock hi xwd_p.pull_clock hi
@@ -162,6 +164,7 @@ foreach tok
 + xwd_p.ramp_high hi xwd_p.high_sink lo xwd_p.sense_high lo
 + xwd_p.tripped_stack lo xwd_p.tripped lo xwd_p.untripped_stack_1 hi xwd_p.untripped_stack_2 hi xwd_p.untripped hi
 + xwd_p.trip_inverted hi wd_trip_p lo xwd_p.hold_stack lo xwd_p.hold_inverted lo wd_hold_p hi
++ xwd_p.release_ramp lo xwd_p.release_sink lo xwd_p.release_sense hi xwd_p.release_sharp lo wd_clamp_hold_p hi
 * the POR's hold with VLOGIC lost
 + xwd_0.idle_sense hi xwd_0.armed lo xwd_0.clear hi xwd_0.clock_inverted lo xwd_0.clock_gate_stack lo
 + xwd_0.clock_gated lo xwd_0.shifted_not_clock hi xwd_0.shifted_clock hi xwd_0.pull_not_clock hi xwd_0.pull_clock hi
@@ -169,6 +172,7 @@ foreach tok
 + xwd_0.ramp_high hi xwd_0.high_sink lo xwd_0.sense_high lo
 + xwd_0.tripped_stack lo xwd_0.tripped lo xwd_0.untripped_stack_1 hi xwd_0.untripped_stack_2 hi xwd_0.untripped hi
 + xwd_0.trip_inverted hi wd_trip_0 lo xwd_0.hold_stack lo xwd_0.hold_inverted lo wd_hold_0 hi
++ xwd_0.release_ramp lo xwd_0.release_sink lo xwd_0.release_sense hi xwd_0.release_sharp lo wd_clamp_hold_0 hi
 * tripped with CLK stopped low: ramp_high's sink and sense_low's load carry their currents
 + xwd_tl.idle_sense lo xwd_tl.armed hi xwd_tl.clear lo xwd_tl.clock_inverted logic_hi xwd_tl.clock_gate_stack lo
 + xwd_tl.clock_gated lo xwd_tl.shifted_not_clock hi xwd_tl.shifted_clock lo xwd_tl.pull_not_clock lo xwd_tl.pull_clock lo
@@ -176,6 +180,7 @@ foreach tok
 + xwd_tl.ramp_high hi xwd_tl.sense_high lo
 + xwd_tl.tripped_stack hi xwd_tl.tripped hi xwd_tl.untripped_stack_1 lo xwd_tl.untripped_stack_2 lo xwd_tl.untripped lo
 + xwd_tl.trip_inverted lo wd_trip_tl hi xwd_tl.hold_stack hi xwd_tl.hold_inverted lo wd_hold_tl hi
++ xwd_tl.release_ramp lo xwd_tl.release_sink lo xwd_tl.release_sense hi xwd_tl.release_sharp lo wd_clamp_hold_tl hi
 * tripped with CLK stopped high: ramp_low's sink and sense_high's load carry their currents
 + xwd_th.idle_sense lo xwd_th.armed hi xwd_th.clear lo xwd_th.clock_inverted lo xwd_th.clock_gate_stack lo
 + xwd_th.clock_gated logic_hi xwd_th.shifted_not_clock lo xwd_th.shifted_clock hi xwd_th.pull_not_clock lo xwd_th.pull_clock lo
@@ -183,6 +188,7 @@ foreach tok
 + xwd_th.ramp_high lo xwd_th.high_sink lo xwd_th.sense_high hi
 + xwd_th.tripped_stack hi xwd_th.tripped hi xwd_th.untripped_stack_1 lo xwd_th.untripped_stack_2 lo xwd_th.untripped lo
 + xwd_th.trip_inverted lo wd_trip_th hi xwd_th.hold_stack hi xwd_th.hold_inverted lo wd_hold_th hi
++ xwd_th.release_ramp lo xwd_th.release_sink lo xwd_th.release_sense hi xwd_th.release_sharp lo wd_clamp_hold_th hi
 * comparator, clock low
 + xcmp_above.tail hi xcmp_above.xp hi xcmp_above.xn hi xcmp_above.on_p hi xcmp_above.on_n hi xcmp_above.set lo
 + xcmp_above.clear lo xcmp_above.out_mid hi xcmp_above.outb_mid hi cmp_above hi cmpb_above lo

@@ -1,4 +1,4 @@
-Errand-Stim whole circuit: CLK stops in a full-scale cathodic phase; the watchdog ends it
+Errand-Stim whole circuit: CLK stops in a full-scale cathodic phase; the watchdog ends it and releases VM
 
 * Include
 .include $ROOT/cells/errand_stim.spice
@@ -104,9 +104,12 @@ vconst_half_supply const_half_supply 0 {vdd/2}
 
 * Save
 .save v(const_half_logic) v(const_half_supply) v(vdda) v(vmid) v(out) v(interface) v(done) v(busy) v(clip)
-+ v(clk) v(xdut.sink) v(xdut.source) v(xdut.stim_hold) i(vvdda) i(velectrode_sense)
++ v(clk) v(xdut.sink) v(xdut.source) v(xdut.stim_hold) v(xdut.rel) i(vvdda) i(velectrode_sense)
 + @m.xdut.xdac.xcascode_out5.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xdac.xcascode_out4.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xdac.xcascode_out3.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xdut.xdac.xcascode_out2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xdac.xcascode_out1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xdac.xcascode_out0.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xdut.xdac.xcascode_idle5.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xdac.xcascode_idle4.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xdac.xcascode_idle3.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xdut.xdac.xcascode_idle2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xdac.xcascode_idle1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xdac.xcascode_idle0.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xdut.xdac.xreference_cascode.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xdac.xanodic_cascode.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xdac.xdummy_cascode.msky130_fd_pr__pfet_g5v0d10v5[id]
 
 * Control
 .control
@@ -159,11 +162,103 @@ if t_off < t_last
   echo error: the DAC current never fell under 1 %
   quit 1
 end
-meas tran dac_after max dac_magnitude from=$&t_off to=$&stop_us
+* to the run's last time point, in seconds
+let t_end = (stop_us - 0.01) * 1e-6
+let dac_after = -1
+meas tran dac_after max dac_magnitude from=$&t_off to=$&t_end
+if dac_after < 0
+  echo error: the DAC current after it fell was not measured
+  quit 1
+end
 let dac_off_us = (t_off - t_last) * 1e6
 let dac_phase_ua = 1e6 * abs(dac_on_phase)
+let dac_after_pct = 100 * dac_after / abs(dac_on_phase)
 echo dac_phase_ua = $&dac_phase_ua
 echo dac_off_us = $&dac_off_us
+echo dac_after_pct = $&dac_after_pct
+
+* The array's whole current: the six bits through either of their cascodes (to OUT, or to the PMOS
+* mirror's diode), the reference's five units through theirs, and the mirror's output through
+* either of its cascodes (anodic to OUT, or the dummy to VSS).
+let array_sink = abs(@m.xdut.xdac.xcascode_out5.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xdac.xcascode_out4.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xdac.xcascode_out3.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xdac.xcascode_out2.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xdac.xcascode_out1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xdac.xcascode_out0.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xdac.xcascode_idle5.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xdac.xcascode_idle4.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xdac.xcascode_idle3.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xdac.xcascode_idle2.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xdac.xcascode_idle1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xdac.xcascode_idle0.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xdac.xreference_cascode.msky130_fd_pr__nfet_g5v0d10v5[id])
+let array_mirror = abs(@m.xdut.xdac.xanodic_cascode.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xdac.xdummy_cascode.msky130_fd_pr__pfet_g5v0d10v5[id])
+let array_current = array_sink + array_mirror
+* It must fall under 1 % of the phase current for the last time within 5 us of the last edge, as
+* the OUT cascodes' share does, and stay there from that bound to the end of the run. At the trip
+* the mirror's output side carries a pulse for about 0.1 us after the OUT cascodes have let go (a
+* diagnostic run at typical), so the whole current's own fall comes after t_off; its largest value
+* from t_off, and the anodic cascode's (the part of it that reaches OUT), are printed as well.
+let array_limit = 0.01 * abs(dac_on_phase)
+let t_array_off = -1
+meas tran t_array_off when array_current=$&array_limit fall=last
+if t_array_off < t_last
+  echo error: the array's whole current never fell under 1 %
+  quit 1
+end
+let array_off_us = (t_array_off - t_last) * 1e6
+echo array_off_us = $&array_off_us
+let t_bound = t_last + 5e-6
+let array_after = -1
+let array_from_off = -1
+meas tran array_after max array_current from=$&t_bound to=$&t_end
+meas tran array_from_off max array_current from=$&t_off to=$&t_end
+if (array_after < 0) or (array_from_off < 0)
+  echo error: the array's whole current was not measured
+  quit 1
+end
+let array_after_pct = 100 * array_after / abs(dac_on_phase)
+let array_from_dac_off_pct = 100 * array_from_off / abs(dac_on_phase)
+echo array_after_pct = $&array_after_pct
+echo array_from_dac_off_pct = $&array_from_dac_off_pct
+let anodic_current = abs(@m.xdut.xdac.xanodic_cascode.msky130_fd_pr__pfet_g5v0d10v5[id])
+let anodic_after = -1
+meas tran anodic_after max anodic_current from=$&t_off to=$&t_end
+let anodic_after_ua = 1e6 * anodic_after
+echo anodic_after_ua = $&anodic_after_ua
+
+* VM released a delay after the trip, with no clock: the enabled stage first takes OUT back from the
+* phase, then the calibrated loop holds it
+let t_release = -1
+meas tran t_release when v(xdut.rel)=v(const_half_supply) rise=1 from=$&t_trip
+if t_release < t_trip
+  echo error: VM was not released after the trip
+  quit 1
+end
+let release_delay_us = (t_release - t_trip) * 1e6
+echo release_delay_us = $&release_delay_us
+let out_offset = v(out) - v(vmid)
+let out_magnitude = abs(out_offset)
+let t_window = t_trip + 20e-6
+meas tran out_at_trip find out_offset at=$&t_trip
+meas tran out_at_release find out_offset at=$&t_release
+let out_trip_mv = 1000 * out_at_trip
+let out_release_mv = 1000 * out_at_release
+echo out_trip_mv = $&out_trip_mv
+echo out_release_mv = $&out_release_mv
+* At the trip OUT still sits where the phase's current put it (about -0.56 V at typical), so the
+* peak is read from the moment the enabled stage has brought OUT back to VMID (its first crossing),
+* or from VM's release if that comes first, to 20 us after the trip: any overshoot of the stage's
+* take-over, the release's kick and what the calibrated loop then holds.
+let t_back = -1
+meas tran t_back when v(out)=v(vmid) cross=1 from=$&t_trip to=$&t_window
+let t_hold = t_release
+if (t_back > t_trip) and (t_back < t_release)
+  let t_hold = t_back
+end
+let out_back_us = (t_hold - t_trip) * 1e6
+echo out_back_us = $&out_back_us
+let out_peak_trip = -1
+let out_peak = -1
+meas tran out_peak_trip max out_magnitude from=$&t_trip to=$&t_window
+meas tran out_peak max out_magnitude from=$&t_hold to=$&t_window
+if (out_peak_trip < 0) or (out_peak < 0)
+  echo error: OUT's peak after the trip was not measured
+  quit 1
+end
+let out_peak_from_trip_mv = 1000 * out_peak_trip
+let out_peak_mv = 1000 * out_peak
+echo out_peak_from_trip_mv = $&out_peak_from_trip_mv
+echo out_peak_mv = $&out_peak_mv
 
 * double layer 500 us after the last edge, against its value before the phase
 let double_layer = v(interface) - v(vmid)
@@ -175,5 +270,26 @@ let dl_peak_mv = 1000 * dl_peak
 let residual = 1000 * abs(dl_read - dl_before)
 echo double_layer_peak_mv = $&dl_peak_mv
 echo residual_mv = $&residual
+
+* analog supply current: between MODE and the pair's setup, and late after the trip, with the clock
+* stopped and VM released; the idle figure is the larger
+let idle_from = (tmode_us + 20) * 1e-6
+let idle_to = (tstim_us - 2) * 1e-6
+let after_from = t_last + 400e-6
+let after_to = t_last + 500e-6
+let idle_supply = 1
+let after_supply = 1
+meas tran idle_supply avg i(vvdda) from=$&idle_from to=$&idle_to
+meas tran after_supply avg i(vvdda) from=$&after_from to=$&after_to
+if (idle_supply > 0) or (after_supply > 0)
+  echo error: the supply current was not measured
+  quit 1
+end
+let idle_before_ma = -1000 * idle_supply
+let idle_after_trip_ma = -1000 * after_supply
+let idle_ma = max(idle_before_ma, idle_after_trip_ma)
+echo idle_before_ma = $&idle_before_ma
+echo idle_after_trip_ma = $&idle_after_trip_ma
+echo idle_ma = $&idle_ma
 .endc
 .end

@@ -1,4 +1,4 @@
-clock_watchdog with bias, shifter loads and a host clock: stopped low and high, latch, reset, idle, POR hold
+clock_watchdog with bias, shifter loads and a host clock: stopped low and high, latch, VM's delayed release, reset, idle, POR hold
 
 * Include
 .include $ROOT/build/stdcells/sky130_fd_sc_hd__buf_2.spice
@@ -48,9 +48,9 @@ xrequest_buffer request_in 0 0 vlogic vlogic request sky130_fd_sc_hd__buf_2
 * DUT
 xbias ibias_pin nb pb vdda 0 bias
 xpor vdda 0 vlogic nb pb tails_ok ready por_hold por
-xdut clk arm por_hold trip stim_hold nb pb vlogic vdda_watchdog 0 clock_watchdog
+xdut clk arm por_hold trip stim_hold clamp_hold nb pb vlogic vdda_watchdog 0 clock_watchdog
 
-* Loads: the mode's eight up shifters on stim_hold (phase controls, array on, stage hold, VM clamp)
+* Loads: the mode's ten up shifters on stim_hold (six AMP bits, array on, sink, source, stage hold)
 xshift_1 request phase_1 phase_inverted_1 vlogic vdda 0 stim_hold level_up
 xshift_2 request phase_2 phase_inverted_2 vlogic vdda 0 stim_hold level_up
 xshift_3 request phase_3 phase_inverted_3 vlogic vdda 0 stim_hold level_up
@@ -59,6 +59,8 @@ xshift_5 request phase_5 phase_inverted_5 vlogic vdda 0 stim_hold level_up
 xshift_6 request phase_6 phase_inverted_6 vlogic vdda 0 stim_hold level_up
 xshift_7 request phase_7 phase_inverted_7 vlogic vdda 0 stim_hold level_up
 xshift_8 request phase_8 phase_inverted_8 vlogic vdda 0 stim_hold level_up
+xshift_9 request phase_9 phase_inverted_9 vlogic vdda 0 stim_hold level_up
+xshift_10 request phase_10 phase_inverted_10 vlogic vdda 0 stim_hold level_up
 cphase_1 phase_1 0 50f
 cphase_2 phase_2 0 50f
 cphase_3 phase_3 0 50f
@@ -67,8 +69,18 @@ cphase_5 phase_5 0 50f
 cphase_6 phase_6 0 50f
 cphase_7 phase_7 0 50f
 cphase_8 phase_8 0 50f
+cphase_9 phase_9 0 50f
+cphase_10 phase_10 0 50f
 * stim_hold's route to the shifters (estimated)
 cw_stim_hold stim_hold 0 50f
+
+* Loads: the VM clamp's up shifter on clamp_hold, its request high as in a phase, and the hold gate
+* that makes VM's release control from the search's release (high after calibration)
+xshift_clamp request clamp clamp_inverted vlogic vdda 0 clamp_hold level_up
+xgate_release vdda clamp_inverted release release_inverted vdda 0 hold_gate
+cclamp clamp 0 20f
+crelease release 0 50f
+cw_clamp_hold clamp_hold 0 10f
 
 * Loads: the voltage mode's ten shifters on the POR's hold (estimated)
 cpor_hold por_hold 0 100f
@@ -88,6 +100,7 @@ vconst_high_logic const_high_logic 0 {0.9*vlogic}
 
 * Save
 .save v(vdda) v(clk) v(arm) v(por_hold) v(trip) v(stim_hold) v(phase_1) v(trip_logic) i(vwatchdog_sense)
++ v(clamp_hold) v(clamp) v(release) v(xdut.release_ramp)
 + v(xdut.ramp_low) v(xdut.ramp_high) v(xdut.sense_low) v(xdut.sense_high)
 + v(const_half) v(const_low) v(const_high) v(const_half_logic) v(const_low_logic) v(const_high_logic)
 
@@ -137,8 +150,10 @@ meas tran running_phase_1 min v(phase_1) from=6u to=$&last_fall
 meas tran running_hold_2 max v(stim_hold) from=56u to=$&last_rise
 meas tran running_trip_2 max v(trip) from=56u to=$&last_rise
 meas tran running_phase_2 min v(phase_1) from=62u to=$&last_rise
-let quiet_1 = (running_hold_1 lt low) and (running_trip_1 lt low) and (running_phase_1 gt high)
-let quiet_2 = (running_hold_2 lt low) and (running_trip_2 lt low) and (running_phase_2 gt high)
+meas tran running_release_1 max v(release) from=1u to=$&last_fall
+meas tran running_release_2 max v(release) from=56u to=$&last_rise
+let quiet_1 = (running_hold_1 lt low) and (running_trip_1 lt low) and (running_phase_1 gt high) and (running_release_1 lt low)
+let quiet_2 = (running_hold_2 lt low) and (running_trip_2 lt low) and (running_phase_2 gt high) and (running_release_2 lt low)
 let no_false_trip = quiet_1 and quiet_2
 echo no_false_trip = $&no_false_trip
 
@@ -165,6 +180,16 @@ let trip_low_us = (t_trip_low - last_fall) * 1e6
 let phases_off_low_us = (t_off_low - last_fall) * 1e6
 echo trip_low_us = $&trip_low_us
 echo phases_off_low_us = $&phases_off_low_us
+
+* VM's release control, a delay of its own after the trip; it must not come before the trip
+let t_release_low = -1
+meas tran t_release_low when v(release)=$&half rise=1 from=$&last_fall
+if t_release_low lt t_trip_low
+  echo error: VM's release control did not rise after the trip, CLK stopped low
+  quit 1
+end
+let release_delay_low_us = (t_release_low - t_trip_low) * 1e6
+echo release_delay_low_us = $&release_delay_low_us
 meas tran threshold_low find drop_low at=$&t_sense_low
 echo threshold_low_v = $&threshold_low
 let false_trip_margin = threshold_low / running_peak
@@ -174,7 +199,9 @@ echo false_trip_margin = $&false_trip_margin
 let latch_from = t_trip_low + 0.5e-6
 meas tran latched_hold min v(stim_hold) from=$&latch_from to=55.1u
 meas tran latched_trip min v(trip) from=$&latch_from to=55.1u
-let latched = (latched_hold gt high) and (latched_trip gt high)
+let release_from = t_release_low + 0.5e-6
+meas tran latched_release min v(release) from=$&release_from to=55.1u
+let latched = (latched_hold gt high) and (latched_trip gt high) and (latched_release gt high)
 echo latched = $&latched
 
 * stopped high
@@ -190,6 +217,14 @@ let trip_high_us = (t_trip_high - last_rise) * 1e6
 let phases_off_high_us = (t_off_high - last_rise) * 1e6
 echo trip_high_us = $&trip_high_us
 echo phases_off_high_us = $&phases_off_high_us
+let t_release_high = -1
+meas tran t_release_high when v(release)=$&half rise=1 from=$&last_rise
+if t_release_high lt t_trip_high
+  echo error: VM's release control did not rise after the trip, CLK stopped high
+  quit 1
+end
+let release_delay_high_us = (t_release_high - t_trip_high) * 1e6
+echo release_delay_high_us = $&release_delay_high_us
 
 * reset by arm falling, at 55.2 us and 88 us
 let t_clear_1 = -1
@@ -201,8 +236,10 @@ meas tran reset_trip_1 find v(trip) at=57u
 meas tran reset_phase_1 find v(phase_1) at=57u
 meas tran reset_hold_2 find v(stim_hold) at=90u
 meas tran reset_trip_2 find v(trip) at=90u
-let reset_1 = (t_clear_1 gt 0) and (reset_hold_1 lt low) and (reset_trip_1 lt low) and (reset_phase_1 gt high)
-let reset_2 = (t_clear_2 gt 0) and (reset_hold_2 lt low) and (reset_trip_2 lt low)
+meas tran reset_release_1 find v(release) at=57u
+meas tran reset_release_2 find v(release) at=90u
+let reset_1 = (t_clear_1 gt 0) and (reset_hold_1 lt low) and (reset_trip_1 lt low) and (reset_phase_1 gt high) and (reset_release_1 lt low)
+let reset_2 = (t_clear_2 gt 0) and (reset_hold_2 lt low) and (reset_trip_2 lt low) and (reset_release_2 lt low)
 let resets = reset_1 and reset_2
 echo resets = $&resets
 let t_arm_fall = -1
@@ -217,11 +254,21 @@ if t_clear_1 gt 0
 else
   echo error: stim_hold did not clear after arm fell
 end
+* VM clamped again once arm falls: the delay's capacitor is recharged within tens of ns
+let t_reclamp = -1
+meas tran t_reclamp when v(release)=$&half fall=1 from=55u
+if t_reclamp lt t_arm_fall
+  echo error: VM's release control did not fall after arm fell
+  quit 1
+end
+let release_clear_ns = (t_reclamp - t_arm_fall) * 1e9
+echo release_clear_ns = $&release_clear_ns
 
 * disarmed: CLK stopped high from 88 to 100 us, then low to 111 us
 meas tran idle_hold max v(stim_hold) from=89u to=111u
 meas tran idle_trip max v(trip) from=89u to=111u
-let idle_quiet = (idle_hold lt low) and (idle_trip lt low)
+meas tran idle_clamp_hold max v(clamp_hold) from=89u to=111u
+let idle_quiet = (idle_hold lt low) and (idle_trip lt low) and (idle_clamp_hold lt low)
 echo idle_quiet = $&idle_quiet
 
 * por_hold alone: low until the tails flag falls, then stim_hold follows it up and down
@@ -231,8 +278,25 @@ meas tran por_hold_on find v(stim_hold) at=113.8u
 meas tran por_trip_on find v(trip) at=113.8u
 meas tran por_phase_on find v(phase_1) at=113.8u
 meas tran por_hold_off find v(stim_hold) at=116.5u
+meas tran por_clamp_hold_on find v(clamp_hold) at=113.8u
+meas tran por_clamp_on find v(clamp) at=113.8u
+meas tran por_clamp_hold_off find v(clamp_hold) at=116.5u
 let por_held = (por_before lt low) and (por_source_on gt high)
-let por_hold_passes = por_held and (por_hold_on gt high) and (por_trip_on lt low) and (por_phase_on lt low) and (por_hold_off lt low)
+let por_forces = (por_hold_on gt high) and (por_trip_on lt low) and (por_phase_on lt low) and (por_hold_off lt low)
+let por_clamp = (por_clamp_hold_on gt high) and (por_clamp_on lt low) and (por_clamp_hold_off lt low)
+* the POR's hold forces the VM clamp's shifter with the others, not a delay later
+let t_por_hold = -1
+let t_por_clamp_hold = -1
+meas tran t_por_hold when v(stim_hold)=$&half rise=1 from=111u
+meas tran t_por_clamp_hold when v(clamp_hold)=$&half rise=1 from=111u
+if (t_por_hold lt 0) or (t_por_clamp_hold lt 0)
+  echo error: the POR's hold did not raise stim_hold and clamp_hold
+  quit 1
+end
+let por_release_lag_ns = (t_por_clamp_hold - t_por_hold) * 1e9
+echo por_release_lag_ns = $&por_release_lag_ns
+let por_at_once = abs(por_release_lag_ns) lt 100
+let por_hold_passes = por_held and por_forces and por_clamp and por_at_once
 echo por_hold_passes = $&por_hold_passes
 
 * supply current of the block

@@ -1,5 +1,5 @@
-* clock_watchdog: trips and holds the stimulation off when CLK stops while armed
-.subckt clock_watchdog clk arm por_hold trip stim_hold nb pb vlogic vdda vss
+* clock_watchdog: trips and holds the stimulation off when CLK stops while armed; releases VM later
+.subckt clock_watchdog clk arm por_hold trip stim_hold clamp_hold nb pb vlogic vdda vss
 
 * arm into VDDA
 * The load is long so that it draws the same 0.1 uA from 3.0 to 5.0 V; with arm low it has no path.
@@ -131,9 +131,35 @@ xhold_inverted_n1 hold_inverted por_hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=
 xhold_inverted_n2 hold_inverted trip vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xhold_clamp hold_stack por_hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ at hold_inverted's level in the POR's hold
 xstim_hold_n stim_hold hold_inverted vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xstim_hold_p stim_hold hold_inverted vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ eight shifters' hold inputs
+xstim_hold_p stim_hold hold_inverted vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ ten shifters' hold inputs
+
+* VM's release, delayed from the trip: clamp_hold = por_hold OR (trip, a few us later)
+* A trip lets the stage's hold go at once (stim_hold) and the VM clamp's shifter only once a copy
+* of IBIAS has taken a MIM capacitor down from VDDA to the sense inverter's threshold, so that the
+* stage, enabled with VM clamped, takes OUT back from the phase before the calibrated loop closes.
+* The POR's hold empties the capacitor at once, so it forces both together. Held or tripped, the
+* ramp sits at VSS; running, at VDDA, and the sink's drain behind its open gate at VSS.
+* No feedback onto the ramp: with a pull-down from clamp_hold, the ramp already at VSS with
+* clamp_hold high also solves the step across the trip, and the whole circuit's 40 ns step there
+* landed on it at fast_hot, releasing VM with the enable.
+xrelease_reset release_ramp stim_hold vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ back to VDDA within tens of ns when the trip clears
+xrelease_gate release_ramp stim_hold release_sink vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrelease_source release_sink nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1/40 of the 10/2 reference: about 0.2 uA
+xrelease_por release_ramp por_hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ the POR's hold: at once
+xrelease_cap release_ramp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14                                           $ 0.4 pF: about 0.5 V a us
+* three inverters: a narrow, long one on the slow ramp, then two that sharpen its edge
+xrelease_sense_n release_sense release_ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ threshold about 0.47 VDDA; 10 uA through it at most (fast_hot)
+xrelease_sense_p release_sense release_ramp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xrelease_sharp_n release_sharp release_sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xrelease_sharp_p release_sharp release_sense vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xclamp_hold_n clamp_hold release_sharp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xclamp_hold_p clamp_hold release_sharp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ one shifter's hold input
 
 * estimated wire load
+cw_release_ramp release_ramp vss 5f
+cw_release_sink release_sink vss 2f
+cw_release_sense release_sense vss 2f
+cw_release_sharp release_sharp vss 2f
 cw_idle_sense idle_sense vss 3f
 cw_armed armed vss 10f
 cw_clear clear vss 3f

@@ -20,11 +20,14 @@ xpor vdda vss vlogic nb pb tails_ok ready hold por
 xdac out a5 a4 a3 a2 a1 a0 ab5 ab4 ab3 ab2 ab1 ab0 dac_on dac_onb sink sinkb source sourceb nb pb vdda vss
 + stim_dac
 xcompliance out out dac_on dac_onb detect nb pb vdda vss compliance
-xwatchdog clk b_dac_on hold trip stim_hold nb pb vlogic vdda vss clock_watchdog
+xwatchdog clk b_dac_on hold trip stim_hold clamp_hold nb pb vlogic vdda vss clock_watchdog
 
 * stage enable and VM release, overridden for the pair
-* The stage's hold and the clamp are forced low by stim_hold, so a tripped watchdog hands the stage
-* back to the search logic's enable and release, which hold OUT at VMID.
+* The stage's hold is forced low by stim_hold and the VM clamp by clamp_hold, which follows a trip a
+* few us later with no clock: a tripped watchdog first hands the stage back to the search logic's
+* enable, with VM still clamped, so that the stage takes OUT back from the phase, then hands VM back
+* to the search's release, and the calibrated loop holds OUT at VMID. The POR's hold forces both at
+* once.
 xgate_en en_search stage_holdb en enb vdda vss hold_gate
 xgate_rel rel_search clampb rel relb vdda vss hold_gate
 
@@ -85,7 +88,8 @@ xup_en b_en en_search en_searchb vlogic vdda vss hold level_up
 xup_run b_run run runb vlogic vdda vss hold level_up
 xup_cclk b_cclk cclk cclkb vlogic vdda vss hold level_up
 
-* up to VDDA: current mode, safe (low) in the POR's hold and when the watchdog trips
+* up to VDDA: current mode, safe (low) in the POR's hold and when the watchdog trips; the VM clamp's
+* a few us after a trip
 xup_a5 b_a5 a5 ab5 vlogic vdda vss stim_hold level_up
 xup_a4 b_a4 a4 ab4 vlogic vdda vss stim_hold level_up
 xup_a3 b_a3 a3 ab3 vlogic vdda vss stim_hold level_up
@@ -96,7 +100,7 @@ xup_dac_on b_dac_on dac_on dac_onb vlogic vdda vss stim_hold level_up
 xup_sink b_sink sink sinkb vlogic vdda vss stim_hold level_up
 xup_source b_source source sourceb vlogic vdda vss stim_hold level_up
 xup_stage_hold b_stage_hold stage_hold_high stage_holdb vlogic vdda vss stim_hold level_up
-xup_clamp b_clamp clamp_high clampb vlogic vdda vss stim_hold level_up
+xup_clamp b_clamp clamp_high clampb vlogic vdda vss clamp_hold level_up
 
 * wire loads (estimated)
 cw_vm vm vss 20f
