@@ -67,6 +67,8 @@ clean:
 	rm -rf build
 
 # Recorded runs (doc/runs.md), not run in CI: whole-circuit ramps and block benches at the range crossings
+# (the voltage mode's blocks, then the current mode's: stim_dac at codes 1 and 63 and PW 1 and 80,
+# stim_compliance, stim_dnl and watchdog)
 RUNS_OUT  ?= build/runs
 RUNS_JOBS ?= 4
 CROSSINGS := slow_hot_low_supply,slow_hot_high_supply,fast_cold_low_supply,fast_cold_high_supply,fast_passives_high,slow_passives_low
@@ -87,7 +89,10 @@ ramps: all
 crossings: all
 	-$(SIGNOFF) sim runs/crossings.toml untrimmed stability short swing por --corner $(CROSSINGS) --samples 0 --out $(RUNS_OUT)/crossings -j $(RUNS_JOBS)
 	-$(SIGNOFF) sim runs/crossings.toml swing --corner slow_hot_high_supply,fast_cold_high_supply,fast_passives_high --at vdd=5.0 --samples 0 --out $(RUNS_OUT)/crossings_swing -j $(RUNS_JOBS)
-	@for log in $(RUNS_OUT)/crossings/spec/*/*/run.log $(RUNS_OUT)/crossings_swing/spec/*/*/run.log; do \
+	-$(SIGNOFF) sim runs/crossings.toml stim_dac --corner $(CROSSINGS) --at code=1,63 --at pw=1,80 --samples 0 --out $(RUNS_OUT)/crossings_stim_dac -j $(RUNS_JOBS)
+	-$(SIGNOFF) sim runs/crossings.toml stim_compliance stim_dnl watchdog --corner $(CROSSINGS) --samples 0 --out $(RUNS_OUT)/crossings_mode -j $(RUNS_JOBS)
+	@for log in $(RUNS_OUT)/crossings/spec/*/*/run.log $(RUNS_OUT)/crossings_swing/spec/*/*/run.log \
+	  $(RUNS_OUT)/crossings_stim_dac/spec/*/*/run.log $(RUNS_OUT)/crossings_mode/spec/*/*/run.log; do \
 	  awk -v run=$$(basename $$(dirname $$(dirname $$log)))/$$(basename $$(dirname $$log)) '/^[A-Za-z_][A-Za-z0-9_]* *= *[-0-9.]/ { sub(/ *= */, "="); line = line " " $$1 } \
 	    /^error:/ { line = line " " $$0 } END { print run ":" line }' $$log; \
 	done | tee $(RUNS_OUT)/crossings.txt

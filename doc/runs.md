@@ -242,15 +242,18 @@ than at fast_hot. The two pairs at typical are not recorded.
 
 ## Crossings
 
-These runs were made before the current mode's blocks were added. None of their benches holds
-those blocks, and the cells that they hold are unchanged.
+These runs were made on this change's circuit (the current mode's code-1 repairs and the watchdog's
+release delay included), on 2026-12-25. The benches that hold the output stage simulate its
+extraction.
 
 ### What was run
 
 `make crossings` runs the shortest bench of each block once at each crossing of the
-specification's ranges. For the temperature crossings the resistors, capacitors and VLOGIC stay
-those of the process's own corner (slow_cold for ss, fast_hot for ff). For the crossings of the
-passives against the transistors the temperature and supply are those of the process's own corner.
+specification's ranges: the voltage mode's blocks, and the current mode's DAC (at codes 1 and 63
+and PW 1 and 80), compliance detector, linearity and clock watchdog. For the temperature crossings
+the resistors, capacitors and VLOGIC stay those of the process's own corner (slow_cold for ss,
+fast_hot for ff). For the crossings of the passives against the transistors the temperature and
+supply are those of the process's own corner.
 
 | Crossing | Process | VDDA | Temperature | Resistors and capacitors | VLOGIC |
 |---|---|---|---|---|---|
@@ -262,115 +265,150 @@ passives against the transistors the temperature and supply are those of the pro
 | slow_passives_low | ss | 3.0 V | -20 C | low | 1.71 V |
 
 The swing rows hold at 3.0 V, so the swing bench runs at 3.0 V at every crossing, those at 5.0 V
-included. The second command adds swing at 5.0 V for information. The command, as run, was
-
-```
-make crossings
-```
-
-which runs
+included. The second command adds swing at 5.0 V for information. `make crossings` runs
 
 ```
 signoff sim runs/crossings.toml untrimmed stability short swing por --corner slow_hot_low_supply,slow_hot_high_supply,fast_cold_low_supply,fast_cold_high_supply,fast_passives_high,slow_passives_low --samples 0 --out build/runs/crossings -j 4
 signoff sim runs/crossings.toml swing --corner slow_hot_high_supply,fast_cold_high_supply,fast_passives_high --at vdd=5.0 --samples 0 --out build/runs/crossings_swing -j 4
+signoff sim runs/crossings.toml stim_dac --corner slow_hot_low_supply,slow_hot_high_supply,fast_cold_low_supply,fast_cold_high_supply,fast_passives_high,slow_passives_low --at code=1,63 --at pw=1,80 --samples 0 --out build/runs/crossings_stim_dac -j 4
+signoff sim runs/crossings.toml stim_compliance stim_dnl watchdog --corner slow_hot_low_supply,slow_hot_high_supply,fast_cold_low_supply,fast_cold_high_supply,fast_passives_high,slow_passives_low --samples 0 --out build/runs/crossings_mode -j 4
 ```
 
-and took 2 min 53 s on 4 cores.
+These four commands were run one by one, as written, with `-j 4` for the first two and the last and
+`-j 3` for the DAC's: the first two took 1 min 35 s together. The DAC's ran on the circuit before the
+watchdog's release delay was merged, which no part of the DAC's bench holds.
 
 ### Untrimmed
 
-Figures from `make crossings` on 2026-12-25, runs untrimmed at each crossing, output stage extracted. The
-zero crossing is judged against 31.5 +/- 2 codes, the range given for finding R2 in the Review
-table. No row bounds the trim range, which is the offset at OUT at codes 0 and 63.
+Runs untrimmed at each crossing. The zero crossing is judged against 31.5 +/- 2 codes, the range
+given for finding R2 in the Review table. No row bounds the trim range, which is the offset at OUT
+at codes 0 and 63.
 
 | Crossing | zero_code | Judged | trim_step_mv | offset_mv (code 32) | offset_code0_mv | offset_code63_mv |
 |---|---|---|---|---|---|---|
-| slow_hot_low_supply | 30.79 | met | 4.356 | 5.109 | -134.1 | 140.3 |
-| slow_hot_high_supply | 31.06 | met | 4.211 | 3.902 | -130.8 | 134.5 |
-| fast_cold_low_supply | 31.91 | met | 3.046 | 0.272 | -97.16 | 94.74 |
-| fast_cold_high_supply | 31.89 | met | 2.930 | 0.310 | -93.44 | 91.15 |
-| fast_passives_high | 30.37 | met | 4.190 | 6.802 | -127.2 | 136.8 |
-| slow_passives_low | 32.73 | met | 3.062 | -2.232 | -100.2 | 92.77 |
+| slow_hot_low_supply | 30.79 | met | 4.356 | 5.126 | -134.1 | 140.3 |
+| slow_hot_high_supply | 31.06 | met | 4.211 | 3.922 | -130.8 | 134.5 |
+| fast_cold_low_supply | 31.90 | met | 3.046 | 0.284 | -97.15 | 94.75 |
+| fast_cold_high_supply | 31.89 | met | 2.930 | 0.323 | -93.42 | 91.16 |
+| fast_passives_high | 30.36 | met | 4.190 | 6.826 | -127.2 | 136.8 |
+| slow_passives_low | 32.73 | met | 3.062 | -2.223 | -100.1 | 92.78 |
 
-The narrowest trim range, -93.4 to 91.2 mV at fast_cold_high_supply, is about four times the
-23.92 mV sigma of the untrimmed offset over the 20-run mismatch set at typical, given in the
-Results table of Errand-Stim.
+The narrowest trim range, -93.4 to 91.2 mV at fast_cold_high_supply, is about three times the
+untrimmed offset's sigma at typical (31.8 mV over 60 runs of the mismatch set, Design notes).
 
 ### Stability
 
-Figures from `make crossings` on 2026-12-25, runs stability at each crossing, output stage extracted.
-Every loop that the bench prints is shown, in degrees of phase margin against the 45 degrees of the
-rows. The combined loop has no row of its own and is judged against the same 45 degrees.
+Runs stability at each crossing. Every loop that the bench prints is shown, in degrees of phase
+margin against the 45 degrees of the rows. The combined loop has no row of its own and is judged
+against the same 45 degrees.
 
 | Crossing | Outer | PMOS side | NMOS side | Combined | Tail replica | Source limiter | Sink limiter | Judged |
 |---|---|---|---|---|---|---|---|---|
-| slow_hot_low_supply | 78.74 | 65.38 | 65.04 | 75.49 | 85.18 | 89.58 | 62.08 | met |
-| slow_hot_high_supply | 78.26 | 70.07 | 69.04 | 81.30 | 85.37 | 91.67 | 56.09 | met |
-| fast_cold_low_supply | 77.85 | 61.10 | 62.99 | 71.52 | 84.01 | 89.16 | 60.08 | met |
-| fast_cold_high_supply | 77.57 | 66.66 | 68.21 | 78.85 | 83.90 | 85.52 | 53.58 | met |
-| fast_passives_high | 78.36 | 72.99 | 71.79 | 84.35 | 85.14 | 80.45 | 53.96 | met |
-| slow_passives_low | 78.01 | 59.65 | 61.84 | 69.62 | 84.17 | 88.14 | 58.67 | met |
+| slow_hot_low_supply | 78.63 | 63.49 | 61.93 | 73.05 | 85.18 | 89.15 | 63.69 | met |
+| slow_hot_high_supply | 78.08 | 67.07 | 64.78 | 77.64 | 85.38 | 91.31 | 59.87 | met |
+| fast_cold_low_supply | 77.68 | 59.19 | 59.46 | 68.61 | 84.02 | 88.67 | 60.51 | met |
+| fast_cold_high_supply | 77.34 | 63.52 | 63.18 | 74.50 | 83.91 | 85.07 | 56.94 | met |
+| fast_passives_high | 78.16 | 69.21 | 66.42 | 79.87 | 85.14 | 80.15 | 57.45 | met |
+| slow_passives_low | 77.88 | 58.25 | 59.07 | 67.42 | 84.18 | 87.64 | 58.33 | met |
 
 ### Short circuit
 
-Figures from `make crossings` on 2026-12-25, runs short at each crossing, output stage extracted, judged
-against the rows' 3 to 8 mA. The settled current's ripple was 0.000001 mA or less in every run.
+Runs short at each crossing, judged against the rows' 3 to 8 mA. The settled current's ripple read
+0 in every run.
 
 | Crossing | source_ma | sink_ma | Judged |
 |---|---|---|---|
-| slow_hot_low_supply | 5.469 | 5.526 | met |
-| slow_hot_high_supply | 3.637 | 6.006 | met |
-| fast_cold_low_supply | 5.177 | 5.443 | met |
-| fast_cold_high_supply | 4.616 | 5.764 | met |
-| fast_passives_high | 4.617 | 5.306 | met |
-| slow_passives_low | 5.502 | 6.062 | met |
+| slow_hot_low_supply | 5.469 | 5.050 | met |
+| slow_hot_high_supply | 3.637 | 5.419 | met |
+| fast_cold_low_supply | 5.177 | 4.836 | met |
+| fast_cold_high_supply | 4.616 | 5.171 | met |
+| fast_passives_high | 4.616 | 4.799 | met |
+| slow_passives_low | 5.502 | 5.423 | met |
 
 The source current at slow_hot_high_supply, 3.64 mA, is the closest of all to a limit.
 
 ### Swing
 
-Figures from `make crossings` on 2026-12-25, runs swing at each crossing, output stage extracted. The rows
-ask for 0.3 V or less at 3.0 V. The crossings at 5.0 V run at 3.0 V under those rows, so their
-figures repeat those of the same process and temperature at 3.0 V.
+Runs swing at each crossing. The rows ask for 0.3 V or less at 3.0 V. The crossings at 5.0 V run at
+3.0 V under those rows, so their figures repeat those of the same process and temperature at 3.0 V.
 
 | Crossing | Supply | high_drop_v | low_drop_v | Judged |
 |---|---|---|---|---|
-| slow_hot_low_supply | 3.0 V | 0.061 | 0.059 | met |
-| fast_cold_low_supply | 3.0 V | 0.049 | 0.048 | met |
-| fast_passives_high | 3.0 V | 0.058 | 0.058 | met |
-| slow_passives_low | 3.0 V | 0.052 | 0.049 | met |
-| slow_hot_high_supply | 5.0 V | 0.166 | 0.103 | no row |
-| fast_cold_high_supply | 5.0 V | 0.154 | 0.230 | no row |
-| fast_passives_high | 5.0 V | 0.135 | 0.177 | no row |
+| slow_hot_low_supply | 3.0 V | 0.061 | 0.057 | met |
+| slow_hot_high_supply | 3.0 V | 0.061 | 0.057 | met |
+| fast_cold_low_supply | 3.0 V | 0.049 | 0.045 | met |
+| fast_cold_high_supply | 3.0 V | 0.049 | 0.045 | met |
+| fast_passives_high | 3.0 V | 0.058 | 0.055 | met |
+| slow_passives_low | 3.0 V | 0.052 | 0.048 | met |
+| slow_hot_high_supply | 5.0 V | 0.166 | 0.076 | no row |
+| fast_cold_high_supply | 5.0 V | 0.154 | 0.076 | no row |
+| fast_passives_high | 5.0 V | 0.135 | 0.090 | no row |
 
-At 5.0 V the output comes within 0.23 V of ground at ff and -20 C, the closest to the 0.3 V that
-the Ports table of Errand-Stim gives for OUT. No row holds the swing at 5.0 V. With the schematic's
-estimated wire loads the same run read 0.309 V, and Design notes, Output stage and current limiter,
-describes the cause, the sink limiter engaging near ground at 5.0 V.
+At 5.0 V the output comes within 0.17 V of VDDA at ss and 85 C. No row holds the swing at 5.0 V.
+The earlier run of these crossings, before the stage's MN went to L 0.6, read 0.230 V at the low
+side at ff and -20 C.
 
 ### Power-on reset
 
-Figures from `make crossings` on 2026-12-25, runs por at each crossing, on the schematic (the POR bench holds no output stage), judged
-against the rows' 2.4 to 2.9 V for the release and 1.0 to 1.71 V for the VLOGIC flag.
+Runs por at each crossing, on the schematic (the POR bench holds no output stage), judged against
+the rows' 2.4 to 2.9 V for the release and 1.0 to 1.71 V for the VLOGIC flag.
 
 | Crossing | release_v | retrip_v | hysteresis_v | vlogic_trip_v | ready_without_bias_v | current_ua | Judged |
 |---|---|---|---|---|---|---|---|
-| slow_hot_low_supply | 2.830 | 2.566 | 0.264 | 1.364 | 0.063 | 14.33 | met |
-| slow_hot_high_supply | 2.842 | 2.560 | 0.281 | 1.409 | 0.072 | 15.81 | met |
-| fast_cold_low_supply | 2.508 | 2.257 | 0.251 | 1.260 | 0.108 | 14.59 | met |
-| fast_cold_high_supply | 2.505 | 2.249 | 0.256 | 1.274 | 0.116 | 16.22 | met |
-| fast_passives_high | 2.730 | 2.411 | 0.319 | 1.272 | 0.041 | 15.66 | met |
-| slow_passives_low | 2.583 | 2.369 | 0.214 | 1.355 | 0.147 | 14.42 | met |
+| slow_hot_low_supply | 2.837 | 2.571 | 0.266 | 1.364 | 0.063 | 14.33 | met |
+| slow_hot_high_supply | 2.842 | 2.560 | 0.282 | 1.409 | 0.072 | 15.81 | met |
+| fast_cold_low_supply | 2.515 | 2.257 | 0.259 | 1.260 | 0.108 | 14.59 | met |
+| fast_cold_high_supply | 2.517 | 2.249 | 0.269 | 1.274 | 0.116 | 16.22 | met |
+| fast_passives_high | 2.742 | 2.411 | 0.331 | 1.272 | 0.041 | 15.66 | met |
+| slow_passives_low | 2.590 | 2.372 | 0.218 | 1.355 | 0.147 | 14.42 | met |
 
-The release at slow_hot_low_supply, 2.83 V, and at fast_cold_high_supply, 2.51 V, agree with the
-figures known before these runs. This bench holds IBIAS at 10 uA from the start, unlike the top
-bench, so it does not show the low release of the 1 ms ramp at fast_hot under Ramps.
+This bench holds IBIAS at 10 uA from the start, unlike the top bench, so it does not show the low
+release of the 1 ms ramp at fast_hot under Ramps.
+
+### Current mode: the DAC
+
+Runs stim_dac at each crossing at codes 1 and 63 and PW 1 and 80, on the schematic with the output
+stage extracted, judged against the 1% of stim_charge_mismatch. The leak is the current into OUT
+with the array off, read before any control moves.
+
+| Crossing | code 1, PW 1 | code 1, PW 80 | code 63, PW 1 | code 63, PW 80 | leak_na | Judged |
+|---|---|---|---|---|---|---|
+| slow_hot_low_supply | 0.151 | 0.013 | 0.292 | 0.024 | -3.01 | met |
+| slow_hot_high_supply | 0.301 | 0.118 | 0.169 | 0.103 | -3.68 | met |
+| fast_cold_low_supply | 0.130 | 0.043 | 0.345 | 0.042 | -0.02 | met |
+| fast_cold_high_supply | 0.200 | 0.213 | 0.262 | 0.122 | -0.03 | met |
+| fast_passives_high | 0.736 | 0.067 | 0.218 | 0.136 | -14.39 | met |
+| slow_passives_low | 0.127 | 0.016 | 0.300 | 0.091 | -0.01 | met |
+
+Figures are mismatch_pct in %. The settling lead's error was 0.0024% or less in every run. Code 1 at
+PW 1 at fast_passives_high, 0.736%, is the closest to the limit; as at fast_hot, nearly all of it is
+the disabled stage's leak over the two windows.
+
+### Current mode: compliance, linearity and the watchdog
+
+Runs stim_compliance, stim_dnl and watchdog at each crossing, judged against their rows.
+
+| Crossing | sink / source compliance % | sink / source trip drop % | dnl_lsb | monotonic | trip low / high us | release delay low / high us | tripped_ua | Judged |
+|---|---|---|---|---|---|---|---|---|
+| slow_hot_low_supply | 0.212 / 0.442 | 0.343 / 0.757 | 0.0006 | 1 | 3.46 / 3.46 | 3.64 / 3.64 | 1.71 | met |
+| slow_hot_high_supply | 0.291 / 0.580 | 0.331 / 0.860 | 0.0004 | 1 | 3.51 / 3.51 | 5.95 / 5.96 | 6.00 | met |
+| fast_cold_low_supply | 0.142 / 0.256 | 0.614 / 0.805 | 0.0016 | 1 | 2.70 / 2.70 | 3.01 / 3.02 | 1.62 | met |
+| fast_cold_high_supply | 0.170 / 0.387 | 0.624 / 0.912 | 0.0013 | 1 | 2.64 / 2.62 | 4.96 / 4.96 | 7.63 | met |
+| fast_passives_high | 0.239 / 0.609 | 0.445 / 0.860 | 0.0007 | 1 | 3.13 / 3.12 | 5.46 / 5.46 | 8.02 | met |
+| slow_passives_low | 0.129 / 0.237 | 0.503 / 0.829 | 0.0009 | 1 | 2.88 / 2.87 | 3.29 / 3.30 | 1.51 | met |
+
+Every watchdog row (no false trip at 1 MHz with the slowest edges, latched, reset, idle quiet, the
+POR's hold) read 1 at every crossing, and the compliance detector stayed quiet within the
+compliance. The source trip's drop at fast_cold_high_supply, 0.912% against 1%, is the closest to a
+limit. The release delay grows with VDDA, since its threshold is about half of VDDA: 3.0 to 3.6 us
+at 3.0 V and 5.0 to 6.0 us at 5.0 V, inside the rows' 1 to 10 us.
 
 ### Result
 
 No figure missed a row at any crossing, and no figure went beyond a stated range. The crossings
-were run once each, without the mismatch set, and the top, closed_loop, zout, thd, shifters and
-supply_rise benches were not run at them.
+were run once each, without the mismatch set, and the top, closed_loop, zout, thd, shifters,
+supply_rise, stim, stim_clock_stop, held_states, stim_dac_bits and trim_dac_units benches were not
+run at them.
 
 ## Model records
 
