@@ -226,9 +226,9 @@ Power-down and cost round
 After the current mode's first cut, the plan's new sections on power-down states and on the cost of
 the whole circuit, and the mode's handling of the compliance trip, CLIP, late STIM edges and the
 watchdog's return, were reviewed by reading them. The figures are calculations from the plan and
-the kit's model parameters. N1, N2 and N4 are covered in this change; N3 and N5 change the
-sequencer and the watchdog's hand-back, their tests are not built yet, and both are listed in
-signoff/pending.
+the kit's model parameters. N1, N2 and N4 were covered with the cost change; N3 and N5, which
+change the watchdog's hand-back and the sequencer, with the repairs of the review of the mode's
+first cut (next section).
 
 .. list-table::
    :header-rows: 1
@@ -268,8 +268,8 @@ signoff/pending.
        offset (about 2 mV sigma) against the 1 mV residual.
      - serious
      - The trip releases VM after a delay of its own in the VDDA domain, with no clock.
-     - stim_clock_stop: OUT's peak from the trip to 20 us after it, and the residual (not built
-       yet: `clock_stop_release` in signoff/pending)
+     - stim_clock_stop: OUT's peak from the trip to 20 us after it, and the residual; watchdog:
+       the release delay (V3)
    * - N4
      - At 34 time points a microsecond and 3 to 4 iterations each, a 1.1 ms pulse run needs 112k
        to 150k iterations; with the collapsed bits and KLU it still costs about 0.57 of the
@@ -285,8 +285,98 @@ signoff/pending.
      - moderate
      - Such an edge is ignored; the sequencer qualifies the rise with BUSY delayed through the
        same two flip-flops.
-     - stim_bench cases on both sides of BUSY's fall (not built yet: `late_stim_edge` in
-       signoff/pending)
+     - stim_bench cases on both sides of BUSY's fall (V5)
 
 A held up shifter's clamps take the rails that its forced state leaves beside them (`sa` to VDDA,
 `sb` to VSS), because its input is frozen high at a watchdog trip but low at a POR.
+
+Review of the mode's first cut
+------------------------------
+
+The current mode's first cut was reviewed by reading its cells, its logic and its benches against
+the plan, with scratch runs of the block benches. V1 is the charge balance at code 1; V2 to V9 are
+the repairs that the reading found. Each has the test that covers it; the Review table gives each
+result now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - Code 1 at PW 1 and 2 missed the 1% of charge balance at fast_hot (2.05% and 1.01%), and
+       codes 1, 32 and 63 at PW 1 over the mismatch set. The review blamed the anodic gates'
+       charge into the cascode bias and the disabled stage's leak.
+     - serious
+     - Traced on scratch copies to three causes (Design notes, Charge balance at code 1): the
+       dummy cascode's drain at vss made the mirror's drain step at each swap (now it follows
+       OUT); the block bench's trapezoid over 100 ns time points misread short phases by up to
+       2 pC (each window's charge is now read from the double layer's state); and 2 us windows
+       counted the leak twice as long as the hand-off needs (now 1 us).
+     - stim_dac at codes 1, 32 and 63, PW 1, 2 and 80, every corner and the 20-run set, with
+       the leak and the pair's own charge printed apart (leak_na, pair_charge_pc)
+   * - V2
+     - stim_clock_stop's window for the DAC's current after it fell ended at `stop_us` read as
+       seconds and was never printed, and it read only the six OUT cascodes, not the mirror
+       and dummy path.
+     - moderate
+     - The window runs to the end of the run, and the figure is the array's whole current.
+     - stim_clock_stop: the array's current from its fall to the end of the run, under 1% of
+       the phase current
+   * - V3
+     - A watchdog trip raised the stage's enable and released VM at the same moment (N3), and
+       the logic clamped VM again for a cycle when the clock returned.
+     - serious
+     - The trip enables the stage at once and releases VM after a delay of its own in the VDDA
+       domain; the sequencer goes straight to balancing on a trip, with the clamp low.
+     - watchdog: the release delay at each corner; stim_clock_stop: OUT's peak from the trip to
+       20 us after it, 20 mV or less; stim_bench's clock-stop cases
+   * - V4
+     - The compliance trip ends the cathodic phase two to three cycles after `clip` rises, while
+       the trip rows read the current at `clip`'s edge; nothing read the current over the cycles
+       that the phase still ran.
+     - moderate
+     - A row on the clipped PW 255 pair: the current over the last cathodic cycle within 1% of
+       its value in the middle of the phase.
+     - stim at PW 255
+   * - V5
+     - A STIM edge that arrives while BUSY is high and leaves the synchroniser after BUSY falls
+       started a pair (N5).
+     - moderate
+     - BUSY goes through two flip-flops beside STIM's, and a rise is taken only if it arrived
+       with BUSY already low.
+     - stim_bench cases with the edge 50 ns to 2.05 cycles before BUSY's fall and 0.25 cycle
+       after it
+   * - V6
+     - CLIP is to report a pair that met the compliance limit in either phase; the bench did not
+       check an anodic trip against those words, and a trip in the lead or the gap's last cycles
+       was taken as one in the next phase.
+     - moderate
+     - A trip counts, for CLIP and for ending the cathodic phase, only if it came while a phase
+       was on.
+     - stim_bench cases with trips in the first and last anodic cycles, just after the anodic
+       phase, in the gap's last cycle and in the lead
+   * - V7
+     - The idle-current row read the supply only before the first pair, so an array left on after
+       a pair would pass.
+     - moderate
+     - The current is read again after BUSY's fall and after the watchdog's trip, and the larger
+       is reported.
+     - stim (idle_ma before and after the pair); stim_clock_stop (the supply after the trip)
+   * - V8
+     - The README's claim that a pair fired on BUSY's fall starts balanced rested on one run at
+       fast_hot; the typical run was never finished.
+     - moderate
+     - The two pairs are recorded at typical.
+     - make pairs (Recorded runs)
+   * - V9
+     - The planted short bit patched the generated netlist, while a designer's slip lives in the
+       generator; and no planted fault reached the PMOS mirror.
+     - moderate
+     - The bit-5 patch changes the generator and the netlist that it writes together; a second
+       patch writes the mirror's output side one copy short.
+     - faults: stim_bit5_short (stim_dnl), stim_mirror_short (stim_charge_mismatch)

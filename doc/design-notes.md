@@ -418,3 +418,93 @@ signoff/pending; code 1 at fast_hot went the other way, 3.49% to 2.05%, with the
 at typical, in the sign-off run of this change). The collapsed preamp tails changed the order of the
 random draws, not their spread: over 60 runs the circuit before and after that change gave 31.7 and
 31.8 mV, and the 20-run figures of the two were 22.0 and 37.1 mV.
+
+## Charge balance at code 1, and the mode's repairs
+
+**Code 1's anodic phase paid for the mirror drain's step, not for the cascode bias's kick**
+(stim_dac at code 1, PW 1 and 2, typical, schematic with the output stage extracted, and scratch
+copies of the same deck). The review of the first cut blamed the anodic steering's 0.7 pC into
+`cascode_p` at each edge. A scratch run with the dummy cascode draining into an ideal source at
+VDDA/2 instead of vss took code 1 at PW 1 from 0.91% to 0.26% at typical: at 8 uA the PMOS
+cascodes (L 0.5) need 29 mV more Vsg with their drain at OUT than at vss, so `mirror_tap` stepped
+up at each swap to the anodic cascode, and the charge that the mirror's large drain took for that
+step came out of the anodic phase (about 0.07 pC). The dummy's drain now follows OUT through an
+NMOS follower of OUT (gate only) and a PMOS follower of that, 0.06 V below to 0.41 V above OUT over
+the corners and codes (scratch operating points in the lead and the gap), eight devices with their
+clamps. Code 1 at PW 1 read 0.17% at typical with the same bench.
+
+**The block bench misread the charge of short phases** (stim_dac at code 63, PW 1, typical, a
+scratch copy at a 10 ns maximum step against the bench's 100 ns). The bench integrated the access
+current, whose edges have the lead's 100 ns time constant, by the trapezoid over its time points;
+with gear integration those points do not carry the capacitors' charge exactly, and the cathodic
+and anodic windows came out 502.7 and 504.9 pC at 100 ns against 502.5 and 502.1 pC at 10 ns,
+while the DAC's own pin charge was 503.1 and 502.7 pC at both steps. The 0.43% that code 63 read
+at PW 1 was mostly this error, and the mismatch set's runs over 1% at code 32 and 63 came from it
+with the mirror's ratio on top. Each window's charge is now read from the electrode's own state:
+the double layer's change of charge plus the integral of its voltage over Rct, both slow signals.
+With that, code 63 at PW 1 reads 0.25% at typical, and the earlier note's untraced part of the PW-1
+shift with the stage's tails (Cost of the whole circuit and power-down states) fits a change of
+the edges' time points rather than of the charge.
+
+**The windows counted the disabled stage's leak for 2 us past each phase** (stim_dac, fast_hot).
+With 14.4 nA into OUT from the disabled stage and the DAC's own off devices at fast_hot (an
+operating point before any control moves; 12.3 nA of it the stage's), 2 us windows added
+0.086 pC to Qc - Qa at PW 1, 1.1% of 8 pC. The lead hands its charge to the electrode with a time
+constant of 100 ns, so the windows now end 1 us after each phase: 0.058 pC. The bench prints the
+leak (`leak_na`), its share of the mismatch (`leak_charge_pc`) and the rest (`pair_charge_pc`):
+at fast_hot code 1 at PW 1 reads 0.72%, of which the pair's own is -0.0001 pC.
+
+**Smaller OUT cascodes and stiffer cascode gates were tried for the PW-1 edge charge and left out**
+(stim_dac at code 1 and 63, PW 1, three corners, before the bench's charge reading was mended).
+Cascodes of L 1 and 8 um a unit took code 63 from 0.73% to 0.49% at typical but raised code 1 at
+fast_hot to 0.93% with more leak; L 0.5 missed the sink trip row at slow_cold (2.1%). A
+five-times larger hold capacitor on the OUT cascodes' gate line and gate switches scaled with the
+bit moved code 63 by 0.1% at most. Most of what they chased was the integration error above.
+
+**A STIM edge just before BUSY's fall started a pair** (stim_bench, Icarus; review N5). The
+sequencer took any synchronised rise once it was back in idle, so an edge that arrived in the last
+two cycles of balancing left the synchroniser after BUSY fell and started a pair. BUSY now goes
+through two flip-flops beside STIM's, and a rise counts only if it arrived with BUSY already low.
+Cases place the edge from 50 ns to 2.05 cycles before the fall (no pair) and 0.25 cycle after it (a
+pair); four of them failed on the old logic.
+
+**Compliance trips were judged by the phase they were seen in, not the one they came in**
+(stim_bench). A trip seen up to two edges after a phase counted for the phase then running, so a
+trip in the gap's last two cycles raised CLIP in the anodic phase, and one late in the lead cut the
+cathodic phase to one cycle. A trip now counts, for CLIP and for ending the cathodic phase, only if
+a phase, delayed through the same two edges, was on when the detector was sampled.
+
+**A watchdog trip went through the enable cycle, so the logic clamped VM again** (stim_bench;
+review N3). When the clock returned, the sequencer's enable cycle raised the clamp for one cycle
+after the analog side had released VM. On a trip the sequencer now clears the clamp with the array
+and goes straight to its 512 cycles of balancing. When the clock stops in the last two anodic
+cycles, the pair ends normally before the trip has passed the synchroniser, and the one enable
+cycle with VM clamped stays, as after any pair.
+
+**The stim bench's model of the detector could not trip outside a phase, and its balance check
+failed a pair that the watchdog cut after its end** (stim_bench). The model now reads the live
+phase and gives a one-cycle pulse outside one, and any watchdog trip of a pair frees it from the
+balance check.
+
+**The watchdog's release delay** (watchdog and stim_clock_stop at the three corners, schematic with
+the output stage extracted; review N3). The trip still forces the mode's shifters and the stage's
+hold at once; VM's clamp shifter now takes its own hold, the POR's hold or the trip delayed. A
+0.2 uA sink from nb discharges a 0.4 pF MIM capacitor from VDDA while tripped, and three inverters
+sharpen its crossing of about half of VDDA: 3.6, 4.2 and 4.3 us at typical, slow_cold and fast_hot,
+3.0 to 6.0 us over the crossings. Ten devices; the POR empties the ramp at once (the clamp's hold
+follows stim_hold within 6 ns), and the ramp is back at VDDA within 190 ns of the trip's clearing.
+A plain inverter on the ramp took 0.51 us for its edge and up to 90 uA through it at fast_hot; a
+narrow, long first stage holds that to 10 uA with a 7 to 11 ns edge. A pull-down from the output
+back onto the ramp, tried for a sharper edge, gave the whole circuit's single 40 ns step across the
+trip a second solution with the ramp already at VSS, so VM was released with the enable; the ramp
+has no feedback.
+
+**stim_clock_stop's reading after the trip** (stim_clock_stop at the three corners). The window of
+`dac_after` ended at `stop_us` read as seconds and the figure was never printed; it now runs to the
+run's last point and is printed. The array's whole current (both cascodes of every bit, the
+reference's and the mirror's two) falls under 1% of the phase current 2.5 to 3.7 us after the last
+CLK edge and stays there; for about 0.1 us after the OUT cascodes let go the mirror's output side
+still carries the array's last current to the dummy (7 to 16% of the phase current), so the whole
+current's fall is timed on its own. OUT still sits where the phase put it at the trip (about
+-0.5 V, the phase current across the access resistance), so OUT's peak is read from the moment the
+enabled stage first brings OUT back to VMID (0.4 to 0.6 us after the trip): 10.2, 13.3 and 10.5 mV.
