@@ -57,19 +57,22 @@ class GeneratedNetlists(unittest.TestCase):
         probed = set(re.findall(r"^iprobe_(\w+) ", bench, re.MULTILINE))
         self.assertEqual(inner - probed, set())
 
-    def test_stim_bit5_fault_applies(self):
-        if shutil.which("patch") is None:
-            self.skipTest("no patch program")
-        with tempfile.TemporaryDirectory() as work:
-            (Path(work) / "cells").mkdir()
-            shutil.copy(ROOT / "cells" / "stim_dac.spice", Path(work) / "cells")
-            applied = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "stim_bit5_short.patch")],
-                                     cwd=work, capture_output=True, text=True)
-            self.assertEqual(applied.returncode, 0, applied.stdout + applied.stderr)
-            patched = (Path(work) / "cells" / "stim_dac.spice").read_text()
-        self.assertEqual(patched.count("m=31 mult=31"), 3)
-        self.assertNotIn("m=32 mult=32", patched)
-
+    def test_dac_faults_change_generator_and_netlist_together(self):
+        """Each planted DAC slip applies to the generator and its netlist, which still agree."""
+        self.assertIsNotNone(shutil.which("patch"), "no patch program")
+        for fault, moved in (("stim_bit5_short", "m=31 mult=31"), ("stim_mirror_short", "m=3 mult=3")):
+            with self.subTest(fault=fault), tempfile.TemporaryDirectory() as work:
+                (Path(work) / "cells").mkdir()
+                for name in ("stim_dac.py", "stim_dac.spice"):
+                    shutil.copy(ROOT / "cells" / name, Path(work) / "cells")
+                applied = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / f"{fault}.patch")],
+                                         cwd=work, capture_output=True, text=True)
+                self.assertEqual(applied.returncode, 0, applied.stdout + applied.stderr)
+                patched = (Path(work) / "cells" / "stim_dac.spice").read_text()
+                written = subprocess.run([sys.executable, "cells/stim_dac.py"], cwd=work,
+                                         capture_output=True, text=True, check=True).stdout
+                self.assertEqual(written, patched)
+                self.assertIn(moved, patched)
 
 if __name__ == "__main__":
     unittest.main()

@@ -234,9 +234,9 @@ in the middle of a search and a clock that stops and restarts. It checks the seq
 edges, five cycles a bit, enable then release), the final code against the ideal one within one
 code, and that the electrode sees no current before DONE, and prints `failures = N`. `stim_bench`
 (`tests/stim_bench.sh`) is the stim sequencer's self-checking bench, with the search beside it, over
-38 cases in `tests/cases/stim_bench/`: PW 1, 2, 80 and 255, AMP and PW changed in every phase and in
-the gap, STIM while BUSY, before DONE and with MODE low, MODE changed during a pair, compliance trips
-on several cycles of either phase, the clock stopped in each phase and in the gap (with a model of
+52 cases in `tests/cases/stim_bench/`: PW 1, 2, 80 and 255, AMP and PW changed in every phase and in
+the gap, STIM while BUSY, just before and just after BUSY's fall, before DONE and with MODE low, MODE
+changed during a pair, compliance trips on several cycles of either phase, in the lead and the gap, the clock stopped in each phase and in the gap (with a model of
 the watchdog), and a reset in the middle of a pair. It checks every edge against a reference of the
 sequence written in the bench. `sar_reset` (`tests/sar_reset.sh`) holds reset from time 0 in Icarus
 with the comparator's output and the host's inputs unknown, and counts every output of the logic
@@ -309,9 +309,10 @@ rail, before the current has fallen 1%. A trip ends the cathodic phase two cycle
 is synchronised) and the anodic phase gets the same count, so a pair that runs out of compliance
 stays balanced. A clock watchdog in the VDDA domain, armed while the array is on, trips about 3 us
 after the last CLK edge if the clock stops at either level. It forces the mode's up shifters to
-their safe state (array and phases off) and hands the output stage back to the search logic's
-enable and release, which hold OUT at VMID, all without a clock. When the clock returns the
-sequencer abandons the pair and runs its balancing. Either trip raises CLIP.
+their safe state (array and phases off), enables the output stage at once and releases VM 3 to
+6 us later, after a delay of its own in the VDDA domain, so that the calibrated loop holds OUT at
+VMID while the clock stays stopped; none of it needs a clock. When the clock returns the sequencer
+abandons the pair and runs its balancing with VM left released. Either trip raises CLIP.
 
 ### Driving a pulse pair
 
@@ -319,9 +320,11 @@ The host raises MODE once DONE is high, sets AMP and PW, and raises STIM. The se
 only while BUSY is low, so a change of mode never cuts a pair. AMP and PW are latched on the
 accepting edge, the third CLK edge after STIM rises (the fourth if STIM misses a synchroniser's
 setup time), and may change freely after BUSY has risen. STIM is ignored while BUSY is high, before
-DONE, while MODE is low and with PW at 0. CLIP reports a pair shortened by the compliance detector
-(a trip in the anodic phase is reported too) or ended by the watchdog, until the next accepted
-STIM. A host that fires the next pair on BUSY's fall starts it with the double layer balanced.
+DONE, while MODE is low and with PW at 0; an edge that arrives while BUSY is high is ignored even
+when it leaves the synchroniser after BUSY has fallen, so the host brings STIM low and raises it
+again. CLIP reports a pair that met the compliance limit in either phase (a shortened cathodic
+phase, or a trip in the anodic phase, whose charge then falls short and is left to balancing) or
+that the watchdog ended, until the next accepted STIM. A host that fires the next pair on BUSY's fall starts it with the double layer balanced.
 
 ## Using it
 
