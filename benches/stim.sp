@@ -16,8 +16,10 @@ Errand-Stim whole circuit: power-up, calibration, current mode, one biphasic pai
 * changes both in the middle of the gap, where the latched values must hold. The gap's middle is
 * taken from the sequence: the accepting edge comes two or three edges after STIM, then the 4-cycle
 * lead, PW cathodic cycles and the 8-cycle gap; the control block checks that the change did fall
-* in the gap. The run ends 10 cycles after BUSY is due to fall. With pairs = 2 the host fires STIM
-* again about 1.5 us after BUSY is due to fall, with the values it set in the gap.
+* in the gap. The run ends tafter after BUSY is due to fall, long enough for the idle current's
+* second reading. With pairs = 2 the host fires STIM again about 1.5 us after BUSY falls, with the
+* values it set in the gap; tsecond is the latest that can be, with a first pair that did not clip,
+* and sets only the run's length.
 .param tramp=20u
 .param t3v={tramp*3.0/vdd}
 .param amp=63
@@ -35,14 +37,14 @@ Errand-Stim whole circuit: power-up, calibration, current mode, one biphasic pai
 .param tsecond={tstim+(529+2*pw)*1u}
 .param tlast={pairs > 1 ? tsecond : tstim}
 .param pw_last={pairs > 1 ? pw_gap : pw}
-.param tstop={tlast+(7+2*pw_last+8+2+512+10)*1u}
+.param tafter=10u
+.param tstop={tlast+(7+2*pw_last+8+2+512)*1u+tafter}
 .func bit(x, w) {floor(x/w) - 2*floor(x/(2*w))}
 .csparam stop_us={tstop*1e6}
 .csparam change_us={tchange*1e6}
 .csparam host_changes={abs(amp_gap-amp)+abs(pw_gap-pw) > 0 ? 1 : 0}
 .csparam tmode_us={tmode*1e6}
 .csparam tstim_us={tstim*1e6}
-.csparam second_us={tsecond*1e6}
 .csparam pair_count={pairs}
 
 * Supplies
@@ -64,8 +66,17 @@ rinp vmid inp 1k
 * Host: MODE, STIM, AMP and PW through 1 kohm
 vmode mode_source 0 pwl(0 0 {tmode} 0 {tmode+5n} {vlogic})
 rmode mode_source mode 1k
-vstim stim_source 0 pwl(0 0 {tstim} 0 {tstim+5n} {vlogic} {tstim+10u} {vlogic} {tstim+10u+5n} 0
-+ {tsecond} 0 {tsecond+5n} {pairs > 1 ? vlogic : 0} {tsecond+10u} {pairs > 1 ? vlogic : 0} {tsecond+10u+5n} 0)
+vstim stim_first 0 pwl(0 0 {tstim} 0 {tstim+5n} {vlogic} {tstim+10u} {vlogic} {tstim+10u+5n} 0)
+* Second STIM on BUSY's fall: a compliance trip shortens the first pair, so no fixed time would do.
+* Once the first pair is under way, 1 uA charges 1 pF while BUSY is low (to 3 V at most), and STIM
+* rises when that passes 1.5 V, 1.5 us after BUSY fell, and stays high.
+.param host_second={pairs > 1 ? 1 : 0}
+.param host_arm={tstim+20u}
+.param host_half={vlogic/2}
+bhost_wait 0 host_wait i=1u * {host_second} * (time > {host_arm}) * (v(busy) < {host_half}) * (v(host_wait) < 3)
+chost_wait host_wait 0 1p
+rhost_wait host_wait 0 1T
+bstim_second stim_source stim_first v={vlogic} * min(max((v(host_wait) - 1.5) / 5m, 0), 1)
 rstim stim_source stim 1k
 vamp5 amp5_source 0 pwl(0 0 {tset} 0 {tset+5n} {vlogic*bit(amp, 32)} {tchange} {vlogic*bit(amp, 32)} {tchange+5n} {vlogic*bit(amp_gap, 32)})
 ramp5 amp5_source amp5 1k
@@ -114,8 +125,8 @@ vconst_half_logic const_half_logic 0 {vlogic/2}
 vconst_half_supply const_half_supply 0 {vdd/2}
 
 * Save
-.save v(const_half_logic) v(const_half_supply) v(vdda) v(vmid) v(out) v(interface) v(done) v(busy) v(clip)
-+ v(xdut.sink) v(xdut.source) i(vvdda) i(velectrode_sense)
+.save v(const_half_logic) v(const_half_supply) v(vdda) v(vmid) v(out) v(interface) v(done) v(busy) v(clip) v(stim)
++ v(xdut.sink) v(xdut.source) v(xdut.detect) i(vvdda) i(velectrode_sense)
 
 * Control
 .control
@@ -141,14 +152,18 @@ if t_done > tmode_us * 1e-6
   quit 1
 end
 
-* idle supply current in current mode, between MODE and STIM
+* idle supply current in current mode, between MODE and STIM; read again after the last BUSY's fall
 let idle_from_us = tmode_us + 20
 let idle_to_us = tstim_us - 1
 set idle_from = "$&idle_from_us"
 set idle_to = "$&idle_to_us"
+let idle_supply = 1
 meas tran idle_supply avg i(vvdda) from={$idle_from}u to={$idle_to}u
-let idle = -1000 * idle_supply
-echo idle_ma = $&idle
+if idle_supply >= 0
+  echo error: the idle current before the pair was not read
+  quit 1
+end
+let idle_before = -1000 * idle_supply
 
 * phase windows, from the phase controls at VDDA
 let t_c_rise = -1
@@ -183,6 +198,62 @@ let balance_us = (t_busy_fall - t_a_fall) * 1e6
 echo cathodic_us = $&cathodic_us
 echo anodic_us = $&anodic_us
 echo balance_us = $&balance_us
+
+* electrode current over each phase's last cycle against an average over 1 us around the phase's
+* middle: a compliance trip reaches the sequencer two to three cycles late, and the cathodic phase
+* must still end within 1% of its current. The last cycle ends 20 ns before the switch control's
+* fall: the electrode current collapses 3 to 4 ns before it (typical and slow_cold), and that edge
+* alone read as a 0.17% drop at typical and PW 80.
+if (cathodic_us < 3) or (anodic_us < 3)
+  echo error: a phase is too short to read its last cycle against its middle
+  quit 1
+end
+let t_c_mid_from = (t_c_rise + t_c_fall) / 2 - 0.5e-6
+let t_c_mid_to = t_c_mid_from + 1e-6
+let t_c_end_to = t_c_fall - 20e-9
+let t_c_end_from = t_c_end_to - 1e-6
+let t_a_mid_from = (t_a_rise + t_a_fall) / 2 - 0.5e-6
+let t_a_mid_to = t_a_mid_from + 1e-6
+let t_a_end_to = t_a_fall - 20e-9
+let t_a_end_from = t_a_end_to - 1e-6
+let i_c_mid = 1
+let i_c_end = 1
+let i_a_mid = -1
+let i_a_end = -1
+meas tran i_c_mid avg i(velectrode_sense) from=$&t_c_mid_from to=$&t_c_mid_to
+meas tran i_c_end avg i(velectrode_sense) from=$&t_c_end_from to=$&t_c_end_to
+meas tran i_a_mid avg i(velectrode_sense) from=$&t_a_mid_from to=$&t_a_mid_to
+meas tran i_a_end avg i(velectrode_sense) from=$&t_a_end_from to=$&t_a_end_to
+if (i_c_mid >= 0) or (i_c_end >= 0) or (i_a_mid <= 0) or (i_a_end <= 0)
+  echo error: a phase's current at its middle or its end was not read, or drove the wrong way
+  quit 1
+end
+let cathodic_mid_ua = -1e6 * i_c_mid
+let cathodic_end_ua = -1e6 * i_c_end
+let cathodic_end_signed = 100 * (i_c_end - i_c_mid) / i_c_mid
+let cathodic_end = abs(cathodic_end_signed)
+let anodic_end_signed = 100 * (i_a_end - i_a_mid) / i_a_mid
+let anodic_end = abs(anodic_end_signed)
+echo cathodic_mid_ua = $&cathodic_mid_ua
+echo cathodic_end_ua = $&cathodic_end_ua
+echo cathodic_end_signed_pct = $&cathodic_end_signed
+echo cathodic_end_pct = $&cathodic_end
+echo anodic_end_signed_pct = $&anodic_end_signed
+echo anodic_end_pct = $&anodic_end
+
+* the compliance detector's first trip in the cathodic phase, to the phase's end; its crossing is
+* looked for only where it exists, since a failed measure voids the run
+meas tran detect_peak max v(xdut.detect) from=$&t_c_rise to=$&t_c_fall
+if detect_peak > half_supply
+  let t_detect = -1
+  meas tran t_detect when v(xdut.detect)=v(const_half_supply) rise=1 from=$&t_c_rise
+  if (t_detect < t_c_rise) or (t_detect > t_c_fall)
+    echo error: the compliance detector's trip was not found in the cathodic phase
+    quit 1
+  end
+  let trip_to_end_us = (t_c_fall - t_detect) * 1e6
+  echo trip_to_end_us = $&trip_to_end_us
+end
 
 * charge of each phase
 meas tran charge_c integ i(velectrode_sense) from=$&t_c_rise to=$&t_c_fall
@@ -221,13 +292,17 @@ echo clip_high = $&clip_high
 * second pair, fired on BUSY's fall: its mismatch and the double layer at its own BUSY's fall,
 * against the value before the first pair
 if pair_count > 1
-  let second_delay_us = second_us - t_busy_fall * 1e6
+  let t_stim2_rise = -1
+  meas tran t_stim2_rise when v(stim)=v(const_half_logic) rise=2
+  let second_delay_us = (t_stim2_rise - t_busy_fall) * 1e6
   if (second_delay_us < 0) or (second_delay_us > 3)
     echo error: the second STIM did not come just after BUSY fell
     quit 1
   end
   echo second_delay_us = $&second_delay_us
   let t_c2_rise = -1
+  let t_c2_fall = -1
+  let t_a2_rise = -1
   let t_a2_fall = -1
   let t_busy2_fall = -1
   meas tran t_c2_rise when v(xdut.sink)=v(const_half_supply) rise=2
@@ -235,7 +310,7 @@ if pair_count > 1
   meas tran t_a2_rise when v(xdut.source)=v(const_half_supply) rise=2
   meas tran t_a2_fall when v(xdut.source)=v(const_half_supply) fall=2
   meas tran t_busy2_fall when v(busy)=v(const_half_logic) fall=2
-  if (t_c2_rise < t_busy_fall) or (t_a2_fall < t_c2_rise) or (t_busy2_fall < t_a2_fall)
+  if (t_c2_rise < t_busy_fall) or (t_c2_fall < t_c2_rise) or (t_a2_rise < t_c2_fall) or (t_a2_fall < t_a2_rise) or (t_busy2_fall < t_a2_fall)
     echo error: the second pair did not run
     quit 1
   end
@@ -250,6 +325,31 @@ if pair_count > 1
   echo second_start_mv = $&second_start_mv
   echo second_residual_mv = $&residual_second
 end
+
+* idle supply current again over a quiet window after the last BUSY's fall, so that an array or a
+* bias left on after a pair shows; the row takes the larger reading. The window is 2 to 7 us after
+* the fall, five whole cycles, inside the run's end: BUSY fell 1.5 us before it was due at typical and
+* PW 80, and the current read flat within 0.1 uA in 1 us steps over the 40 us after it.
+let t_last_busy_fall = t_busy_fall
+if pair_count > 1
+  let t_last_busy_fall = t_busy2_fall
+end
+let t_quiet_from = t_last_busy_fall + 2e-6
+let t_quiet_to = t_quiet_from + 5e-6
+let idle_supply_after = 1
+meas tran idle_supply_after avg i(vvdda) from=$&t_quiet_from to=$&t_quiet_to
+if idle_supply_after >= 0
+  echo error: the idle current after BUSY's fall was not read
+  quit 1
+end
+let idle_after = -1000 * idle_supply_after
+let idle = idle_before
+if idle_after > idle_before
+  let idle = idle_after
+end
+echo idle_before_ma = $&idle_before
+echo idle_after_ma = $&idle_after
+echo idle_ma = $&idle
 
 * OUT's lowest and highest point in the pair
 let out_rel = v(out) - v(vmid)
