@@ -508,3 +508,25 @@ still carries the array's last current to the dummy (7 to 16% of the phase curre
 current's fall is timed on its own. OUT still sits where the phase put it at the trip (about
 -0.5 V, the phase current across the access resistance), so OUT's peak is read from the moment the
 enabled stage first brings OUT back to VMID (0.4 to 0.6 us after the trip): 10.2, 13.3 and 10.5 mV.
+
+**The last cathodic cycle's reading caught the switching edge** (stim at PW 80 and 255, typical and
+slow_cold, review V4). The electrode current collapses 3 to 4 ns before sink's 50% crossing, and a
+1 us window ending at that crossing read a 0.17% drop from the edge alone. The window ends 20 ns
+before sink's fall; ending it 10 ns or 20 ns before gave the same figure within 0.0002% at every
+corner. The clipped pair's last cycle reads 0.35% and 0.40% below the phase's middle at typical and
+slow_cold, 2.7 and 2.1 us after the detector's trip.
+
+**A measure that found nothing voided the whole run** (stim at typical, PW 80). The trip's time was
+read with a `when` on the detector's output, which finds nothing in an unclipped pair, and the
+lines that used it left signoff without any figure of the run. The bench now takes the detector's
+largest value over the phase first and looks for its crossing only where there is one.
+
+**The second STIM at a fixed time missed BUSY's fall whenever the first pair clipped** (make pairs
+at typical). The bench fired it from the nominal PW 255; at typical the first pair clips at 164
+cycles, so BUSY fell about 180 us before the STIM, and the bench's check stopped the run, which is
+why the typical case never finished. The bench's host now reacts to BUSY: a 1 uA source charges
+1 pF while BUSY is low, and STIM rises when that node passes 1.5 V, about 1.5 us after the fall.
+
+**ngspice pastes a brace expression into a B-source without parentheses** (stim, scratch runs):
+`i={pairs > 1 ? 1u : 0} * (...)` became a conditional that took the rest of the expression as its
+else branch. Each such value is now a `.param` of its own, used by name.
