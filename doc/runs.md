@@ -221,24 +221,35 @@ together.
 ## Two pairs
 
 `make pairs` runs the stim bench with `pairs=2`: two pairs at code 63 and PW 255, the second fired
-about 1.5 us after BUSY falls, at typical and fast_hot, with this change's circuit. It prints each
-pair's mismatch and the double layer at each BUSY's fall against its value before the first pair.
+about 1.5 us after BUSY falls, at typical and fast_hot. It prints each pair's mismatch and the
+double layer at each BUSY's fall against its value before the first pair. The bench's host now
+raises the second STIM from BUSY's own fall; before, it fired at a time reckoned from an unclipped
+PW 255, which missed BUSY's fall wherever the first pair clipped, so the typical case never
+finished (Design notes, Charge balance at code 1, and the mode's repairs).
 
 ```
 signoff sim runs/pairs.toml stim --corner typical,fast_hot --at pairs=2 --at pw=255 --at amp_gap=63 --at pw_gap=255 --samples 0 --out build/runs/pairs -j 2
 ```
 
-At fast_hot, where the pair does not clip, the first pair's mismatch is 0.167% and its double layer
-at BUSY's fall is within 0.886 mV of its value before the pair. The second STIM came 1.50 us after
-BUSY fell and was accepted; the second pair started with the double layer 0.857 mV off its value
-before the first, and ended with a mismatch of 0.167% and 0.890 mV at its own BUSY's fall, within the
-1 mV of the residual row. The run took 1 h 44 min of wall time beside the other runs of that day
-(about 25 minutes of it at the lowest priority).
+| Figure | typical, this change's circuit | typical, before the code-1 repairs | fast_hot, before the code-1 repairs |
+|---|---|---|---|
+| mismatch_pct (first pair) | 0.0787 | 0.0785 | 0.176 |
+| residual_mv (first pair) | 0.410 | 0.410 | 0.891 |
+| clip_high | 1 | 1 | 0 |
+| second_delay_us | 1.503 | 1.503 | 1.502 |
+| second_mismatch_pct | 0.0782 | 0.0779 | 0.175 |
+| second_start_mv | 0.405 | 0.405 | 0.863 |
+| second_residual_mv | 0.409 | 0.409 | 0.891 |
+| analysis CPU, one thread | 1272.5 s | 991.8 s | 1226.9 s |
 
-The run at typical did not finish: the first stopped on the bench's gap check (Design notes, Current
-mode), and the second, started after the check was mended, was stopped to make room for the PW 255
-runs. At typical a PW 255 pair clips after 164 cycles (stim at PW 255), so its leak is smaller
-than at fast_hot. The two pairs at typical are not recorded.
+The first column is the typical case alone on this change's circuit (the commands above with
+`--corner typical -j 1`, run beside the clean-clone CI run of this change, which explains most of
+its longer CPU time). The other two are `make pairs RUNS_JOBS=2` on the circuit before the DAC's
+dummy drain follower, the watchdog's release delay and the sequencer's late-edge repair, with this
+bench. At both corners the second STIM, raised 1.5 us after BUSY fell, was accepted, and the second
+pair started within 0.41 and 0.86 mV of the double layer's value before the first pair and ended
+within 0.41 and 0.89 mV of it, inside the 1 mV of the residual row. The fast_hot case was not run
+again on this change's circuit.
 
 ## Crossings
 
