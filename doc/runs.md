@@ -243,8 +243,8 @@ signoff sim runs/pairs.toml stim --corner typical,fast_hot --at pairs=2 --at pw=
 | analysis CPU, one thread | 1272.5 s | 991.8 s | 1226.9 s |
 
 The first column is the typical case alone on this change's circuit (the commands above with
-`--corner typical -j 1`, run beside the clean-clone CI run of this change, which explains most of
-its longer CPU time). The other two are `make pairs RUNS_JOBS=2` on the circuit before the DAC's
+`--corner typical -j 1`, run beside the clean-clone CI run of this change, so its CPU time is that
+of a loaded machine). The other two are `make pairs RUNS_JOBS=2` on the circuit before the DAC's
 dummy drain follower, the watchdog's release delay and the sequencer's late-edge repair, with this
 bench. At both corners the second STIM, raised 1.5 us after BUSY fell, was accepted, and the second
 pair started within 0.41 and 0.86 mV of the double layer's value before the first pair and ended
