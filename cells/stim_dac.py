@@ -162,6 +162,7 @@ A(nfet("xdummy_level_shift", "dummy_level_top", "out", "dummy_level", 4, 1) + " 
 A(nfet("xdummy_level_switch", "dummy_level", "on", "dummy_level_sink", 2, 0.5))
 A(nfet("xdummy_level_sink", "dummy_level_sink", "nb", "vss", 2, 2) + "   $ 2 uA")
 A(pfet("xdummy_follower", "vss", "dummy_level", "dummy_drain", P['df_w'], P['df_l'], P['df_nf']) + "   $ one PMOS Vsg above dummy_level at up to 504 uA")
+A(pfet("xdummy_keep", "dummy_drain", "pb", "dummy_level_top", 1, 8) + "   $ about 0.1 uA: holds the drain at code 0, with no current in the mirror")
 A(nfet("xdummy_level_top_clamp", "dummy_level_top", "onb", "vss", 1, 0.5) + "   $ off: all three at vss")
 A(nfet("xdummy_level_clamp", "dummy_level", "onb", "vss", 1, 0.5))
 A(nfet("xdummy_drain_clamp", "dummy_drain", "onb", "vss", 1, 0.5))

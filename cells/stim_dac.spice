@@ -193,6 +193,7 @@ xdummy_level_shift dummy_level_top out dummy_level vss sky130_fd_pr__nfet_g5v0d1
 xdummy_level_switch dummy_level on dummy_level_sink vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xdummy_level_sink dummy_level_sink nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ 2 uA
 xdummy_follower vss dummy_level dummy_drain vdda sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=2 as=58.0 ad=58.0 ps=400.58 pd=400.58   $ one PMOS Vsg above dummy_level at up to 504 uA
+xdummy_keep dummy_drain pb dummy_level_top vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ about 0.1 uA: holds the drain at code 0, with no current in the mirror
 xdummy_level_top_clamp dummy_level_top onb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ off: all three at vss
 xdummy_level_clamp dummy_level onb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xdummy_drain_clamp dummy_drain onb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -430,8 +430,12 @@ cascodes (L 0.5) need 29 mV more Vsg with their drain at OUT than at vss, so `mi
 up at each swap to the anodic cascode, and the charge that the mirror's large drain took for that
 step came out of the anodic phase (about 0.07 pC). The dummy's drain now follows OUT through an
 NMOS follower of OUT (gate only) and a PMOS follower of that, 0.06 V below to 0.41 V above OUT over
-the corners and codes (scratch operating points in the lead and the gap), eight devices with their
-clamps. Code 1 at PW 1 read 0.17% at typical with the same bench.
+the corners and codes (scratch operating points in the lead and the gap), with their clamps. Code 1
+at PW 1 read 0.17% at typical with the same bench. At code 0 with the array on, no current runs in
+the mirror and the follower, and stim_dac_bits' operating point of that state converged only by
+ngspice's transient fallback (the clean-clone CI run of 54cbe8c noted it); a 0.1 uA source from pb,
+fed from the follower's switched supply, now holds the dummy's drain there, and all 28 held states
+converge directly at the three corners. Nine devices in all.
 
 **The block bench misread the charge of short phases** (stim_dac at code 63, PW 1, typical, a
 scratch copy at a 10 ns maximum step against the bench's 100 ns). The bench integrated the access
