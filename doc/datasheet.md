@@ -64,8 +64,8 @@ In the whole-circuit bench VDDA, VLOGIC and VMID ramp up from 0 V together, and 
 | Corner | VDDA as the logic leaves reset | Final trim code | Done and released after 3.0 V |
 |---|---|---|---|
 | typical | 2.445 V | 31 | 51.32 us |
-| slow_cold | 2.702 V | 32 | 49.50 us |
-| fast_hot | 3.226 V | 30 | 57.50 us |
+| slow_cold | 2.707 V | 32 | 49.50 us |
+| fast_hot | 3.225 V | 30 | 57.50 us |
 
 ## Current mode
 
@@ -96,28 +96,28 @@ Rows of the current mode, from the whole-circuit report (see Whole-circuit resul
 | Row | Figure | Unit | Limit | Min | Typical | Max | Mismatch set | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
 | Cathodic charge of one pair, code 63 and PW 80 (40.3 nC +/- 5%) | `stim.charge_cathodic_nc` | nC | 38.285 to 42.315 | 39.84 | 40.20 | 40.28 |  | schematic, output stage extracted | met |
-| Charge mismatch of one pair, code 63 and PW 80, AMP and PW changed in the gap, magnitude | `stim.mismatch_pct` | % | <= 1 | 0.01985 | 0.01985 | 0.1478 |  | schematic, output stage extracted | met |
-| Double layer at BUSY's fall against its value before the pair, code 63 and PW 80, magnitude | `stim.residual_mv` | mV | <= 1 | 0.03950 | 0.09923 | 0.09923 |  | schematic, output stage extracted | met |
+| Charge mismatch of one pair, code 63 and PW 80, AMP and PW changed in the gap, magnitude | `stim.mismatch_pct` | % | <= 1 | 0.01973 | 0.01973 | 0.1478 |  | schematic, output stage extracted | met |
+| Double layer at BUSY's fall against its value before the pair, code 63 and PW 80, magnitude | `stim.residual_mv` | mV | <= 1 | 0.03478 | 0.08898 | 0.08898 |  | schematic, output stage extracted | met |
 | Analog supply current in current mode between pairs | `stim.idle_ma`, typical only | mA | <= 1.0 |  | 0.2523 |  |  | schematic, output stage extracted | met |
-| Charge mismatch of one pair, code 63 and PW 255, magnitude | `stim.mismatch_pct` at pw=255, amp_gap=63, pw_gap=255 | % | <= 1 | 0.01760 | 0.07873 | 0.1759 |  | schematic, output stage extracted | met |
-| Double layer at BUSY's fall against its value before the pair, code 63 and PW 255, magnitude | `stim.residual_mv` at pw=255, amp_gap=63, pw_gap=255 | mV | <= 1 | 0.2547 | 0.4097 | 0.8831 |  | schematic, output stage extracted | met |
+| Charge mismatch of one pair, code 63 and PW 255, magnitude | `stim.mismatch_pct` at pw=255, amp_gap=63, pw_gap=255 | % | <= 1 | 0.01763 | 0.07863 | 0.1758 |  | schematic, output stage extracted | met |
+| Double layer at BUSY's fall against its value before the pair, code 63 and PW 255, magnitude | `stim.residual_mv` at pw=255, amp_gap=63, pw_gap=255 | mV | <= 1 | 0.2484 | 0.4029 | 0.8895 |  | schematic, output stage extracted | met |
 | CLIP after a pair at code 63 and PW 255 where the supply runs out of compliance (1 = high) | `stim.clip_high` at pw=255, amp_gap=63, pw_gap=255; typical and slow_cold only |  | >= 1 | 1.000 | 1.000 | 1.000 |  | schematic, output stage extracted | met |
 | CLIP after a pair at code 63 and PW 255 within the compliance (0 = low) | `stim.clip_high` at pw=255, amp_gap=63, pw_gap=255; fast_hot only |  | <= 0 | 0.000 |  | 0.000 |  | schematic, output stage extracted | met |
-| Electrode current over the last cathodic cycle against the phase's middle, code 63 and PW 255, magnitude | `stim.cathodic_end_pct` at pw=255, amp_gap=63, pw_gap=255 | % | <= 1 | 0.02322 | 0.3529 | 0.3996 |  | schematic, output stage extracted | met |
-| DAC current under 1% of its phase value, from the last CLK edge, clock stopped in a code-63 cathodic phase | `stim_clock_stop.dac_off_us` | us | <= 5 | 2.487 | 2.988 | 3.549 |  | schematic, output stage extracted | met |
-| Double layer 500 us after the clock stopped in a code-63 cathodic phase, against its value before the pair, magnitude | `stim_clock_stop.residual_mv` | mV | <= 1 | 0.2831 | 0.2831 | 0.3535 |  | schematic, output stage extracted | met |
-| The array's whole current (six bits through either cascode, the reference, the mirror's output through the anodic or the dummy cascode) under 1% of its phase value, from the last CLK edge, clock stopped in a code-63 cathodic phase | `stim_clock_stop.array_off_us` | us | <= 5 | 2.545 | 3.064 | 3.656 |  | schematic, output stage extracted | met |
+| Electrode current over the last cathodic cycle against the phase's middle, code 63 and PW 255, magnitude | `stim.cathodic_end_pct` at pw=255, amp_gap=63, pw_gap=255 | % | <= 1 | 0.02326 | 0.3529 | 0.3996 |  | schematic, output stage extracted | met |
+| DAC current under 1% of its phase value, from the last CLK edge, clock stopped in a code-63 cathodic phase | `stim_clock_stop.dac_off_us` | us | <= 5 | 2.487 | 2.949 | 3.549 |  | schematic, output stage extracted | met |
+| Double layer 500 us after the clock stopped in a code-63 cathodic phase, against its value before the pair, magnitude | `stim_clock_stop.residual_mv` | mV | <= 1 | 0.2906 | 0.2906 | 0.3545 |  | schematic, output stage extracted | met |
+| The array's whole current (six bits through either cascode, the reference, the mirror's output through the anodic or the dummy cascode) under 1% of its phase value, from the last CLK edge, clock stopped in a code-63 cathodic phase | `stim_clock_stop.array_off_us` | us | <= 5 | 2.543 | 3.052 | 3.656 |  | schematic, output stage extracted | met |
 | The array's whole current, largest from 5 us after the last CLK edge to the end of the run (510 us after the cut), against its phase value, clock stopped in a code-63 cathodic phase | `stim_clock_stop.array_after_pct` | % | <= 1 | 5.045e-08 | 2.521e-05 | 0.0009169 |  | schematic, output stage extracted | met |
-| Peak of OUT - VMID after a watchdog trip with the clock stopped, from OUT's first return to VMID (or VM's release, if earlier) to 20 us after the trip, magnitude | `stim_clock_stop.out_peak_mv` | mV | <= 20 | 10.14 | 10.14 | 13.08 |  | schematic, output stage extracted | met |
+| Peak of OUT - VMID after a watchdog trip with the clock stopped, from OUT's first return to VMID (or VM's release, if earlier) to 20 us after the trip, magnitude | `stim_clock_stop.out_peak_mv` | mV | <= 20 | 10.54 | 10.54 | 12.98 |  | schematic, output stage extracted | met |
 | Analog supply current in current mode, the larger of between MODE and the pair and late after a watchdog trip with the clock stopped | `stim_clock_stop.idle_ma`, typical only | mA | <= 1.0 |  | 0.2536 |  |  | schematic, output stage extracted | met |
 | Self-checking bench of the stim sequencer with the search, failed checks | `stim_bench.failures` |  | <= 0 |  | 0.000 |  |  | logic simulation | met |
-| Charge mismatch of one pair before balancing, |Qc - Qa| / Qc, block bench | `stim_dac.mismatch_pct` at code=1 or 32 or 63, pw=1 or 2 or 80 | % | <= 1 | 0.007549 | 0.007549 to 0.2482 | 0.7184 |  | schematic, output stage extracted | met |
-| Charge mismatch of one pair before balancing, 20-run mismatch set, block bench | `stim_dac.mismatch_pct` at code=1 or 32 or 63, pw=1 or 2 or 80 | % | <= 1 |  |  |  | 0.001143 to 0.7401 (20 runs at each of 9 conditions) | schematic, output stage extracted | met |
-| Array current's distance from its final value at the end of the 4-cycle lead | `stim_dac.settle_error_pct` at code=1 or 32 or 63, pw=1 or 2 or 80 | % | <= 1 | 0.0003783 | 0.0003783 to 0.001492 | 0.002165 |  | schematic, output stage extracted | met |
+| Charge mismatch of one pair before balancing, |Qc - Qa| / Qc, block bench | `stim_dac.mismatch_pct` at code=1 or 32 or 63, pw=1 or 2 or 80 | % | <= 1 | 0.007860 | 0.007860 to 0.2457 | 0.7176 |  | schematic, output stage extracted | met |
+| Charge mismatch of one pair before balancing, 20-run mismatch set, block bench | `stim_dac.mismatch_pct` at code=1 or 32 or 63, pw=1 or 2 or 80 | % | <= 1 |  |  |  | 0.001052 to 0.7401 (20 runs at each of 9 conditions) | schematic, output stage extracted | met |
+| Array current's distance from its final value at the end of the 4-cycle lead | `stim_dac.settle_error_pct` at code=1 or 32 or 63, pw=1 or 2 or 80 | % | <= 1 | 0.0004182 | 0.0004182 to 0.001455 | 0.002127 |  | schematic, output stage extracted | met |
 | Worst DNL of the array over the 64 codes, OUT at VMID | `stim_dnl.dnl_lsb` | LSB | <= 0.5 | 0.0001698 | 0.0001698 | 0.0008990 |  | schematic, output stage extracted | met |
 | Every code step of the array positive (1 = monotonic) | `stim_dnl.monotonic` |  | >= 1 | 1.000 | 1.000 | 1.000 |  | schematic, output stage extracted | met |
 | Sink current's change with OUT 0.5 V above VSS against OUT at VMID, code 63 | `stim_compliance.sink_compliance_pct` | % | <= 2 | 0.1339 | 0.1600 | 0.2307 |  | schematic, output stage extracted | met |
-| Source current's change with OUT 0.5 V below VDDA against OUT at VMID, code 63 | `stim_compliance.source_compliance_pct` | % | <= 2 | 0.2420 | 0.3396 | 0.6003 |  | schematic, output stage extracted | met |
+| Source current's change with OUT 0.5 V below VDDA against OUT at VMID, code 63 | `stim_compliance.source_compliance_pct` | % | <= 2 | 0.2420 | 0.3396 | 0.6004 |  | schematic, output stage extracted | met |
 | Fall of the sink current where clip rises, OUT moving to VSS, code 63 | `stim_compliance.sink_trip_drop_pct` | % | <= 1 | 0.4365 | 0.4476 | 0.5074 |  | schematic, output stage extracted | met |
 | Fall of the source current where clip rises, OUT moving to VDDA, code 63 | `stim_compliance.source_trip_drop_pct` | % | <= 1 | 0.7770 | 0.7770 | 0.8611 |  | schematic, output stage extracted | met |
 | clip low with OUT 0.5 V from either rail at code 63 (1 = quiet) | `stim_compliance.clip_quiet` |  | >= 1 | 1.000 | 1.000 | 1.000 |  | schematic, output stage extracted | met |
@@ -147,16 +147,16 @@ Over the mismatch set the offset at code 32 has a sigma of 37.15 mV over 20 runs
 
 ## Whole-circuit results
 
-Rows for the whole circuit and its blocks. The current mode's rows are under Current mode. The figures are those of `build/signoff/errand_stim/report.json`, written by `signoff run signoff/errand_stim.toml` (signoff 1.6c, configuration errand_stim, verdict PASS, inputs digest cb3d5a02a072). The report records no date. Min and Max are over the corners and Typical is the typical corner, while the mismatch set is kept apart. The source says which netlist made the figure. A figure taken at set conditions, or at some corners only, says so. Every row is measured.
+Rows for the whole circuit and its blocks. The current mode's rows are under Current mode. The figures are those of `build/signoff/errand_stim/report.json`, written by `signoff run signoff/errand_stim.toml` (signoff 1.6c, configuration errand_stim, verdict PASS, inputs digest 6d1c21df150e). The report records no date. Min and Max are over the corners and Typical is the typical corner, while the mismatch set is kept apart. The source says which netlist made the figure. A figure taken at set conditions, or at some corners only, says so. Every row is measured.
 
 | Row | Figure | Unit | Limit | Min | Typical | Max | Mismatch set | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Output offset after calibration, magnitude, typical corner | `top.offset_mv`, typical only | mV | <= 10 |  | 0.1894 |  |  | schematic, output stage extracted | met |
-| Output offset after calibration, magnitude | `top.offset_mv` | mV | <= 10 | 0.1894 | 0.1894 | 2.049 |  | schematic, output stage extracted | met |
-| Output offset after calibration, magnitude, 20-run mismatch set | `top.offset_mv` | mV | <= 10 |  |  |  | 0.2773 to 3.293 (20 runs) | schematic, output stage extracted | met |
+| Output offset after calibration, magnitude, typical corner | `top.offset_mv`, typical only | mV | <= 10 |  | 0.1987 |  |  | schematic, output stage extracted | met |
+| Output offset after calibration, magnitude | `top.offset_mv` | mV | <= 10 | 0.1987 | 0.1987 | 2.032 |  | schematic, output stage extracted | met |
+| Output offset after calibration, magnitude, 20-run mismatch set | `top.offset_mv` | mV | <= 10 |  |  |  | 0.2832 to 3.277 (20 runs) | schematic, output stage extracted | met |
 | Calibration done and output released, from the supply reaching 3.0 V | `top.cal_time_us` | us | <= 100 | 49.50 | 51.32 | 57.50 |  | schematic, output stage extracted | met |
 | Closed-loop gain after release | `top.gain_vv` | V/V | 9.5 to 10.5 | 9.963 | 9.973 | 10.01 |  | schematic, output stage extracted | met |
-| Analog supply current after release, no signal, 20-run mismatch set | `top.iq_ma` | mA | <= 1.0 |  |  |  | 0.2123 to 0.3039 (20 runs) | schematic, output stage extracted | met |
+| Analog supply current after release, no signal, 20-run mismatch set | `top.iq_ma` | mA | <= 1.0 |  |  |  | 0.2123 to 0.3038 (20 runs) | schematic, output stage extracted | met |
 | Output offset before calibration, mid-scale trim code (reported) | `untrimmed.offset_mv` | mV | reported | -2.223 | 3.425 | 6.825 |  | schematic, output stage extracted | measured (stretch) |
 | Output offset before calibration, sigma over the mismatch set (reported) | `untrimmed.offset_mv` | mV | reported |  |  |  | sigma 37.15 (20 runs) | schematic, output stage extracted | measured (stretch) |
 | Headroom to the supply, 2 kohm to mid-rail, at 3.0 V | `swing.high_drop_v` at vdd=3.0 | V | <= 0.3 | 0.04547 | 0.05579 | 0.06846 |  | schematic, output stage extracted | met |
@@ -178,19 +178,19 @@ Rows for the whole circuit and its blocks. The current mode's rows are under Cur
 | Hold slack of the search logic, slow Liberty corner, 5% derate | `sar_flow.hold_slack_slow_ns` | ns | >= 0 |  | 0.8770 |  |  | routed logic | met |
 | Setup slack of the search logic, fast Liberty corner, 5% derate | `sar_flow.setup_slack_fast_ns` | ns | >= 0 |  | 498.9 |  |  | routed logic | met |
 | Hold slack of the search logic, fast Liberty corner, 5% derate | `sar_flow.hold_slack_fast_ns` | ns | >= 0 |  | 0.2340 |  |  | routed logic | met |
-| Output offset after calibrating at 3.0 V and raising the supply to 5.0 V, magnitude, 20-run mismatch set | `supply_rise.offset_mv` | mV | <= 10 |  |  |  | 0.2133 to 3.715 (20 runs) | schematic, output stage extracted | met |
+| Output offset after calibrating at 3.0 V and raising the supply to 5.0 V, magnitude, 20-run mismatch set | `supply_rise.offset_mv` | mV | <= 10 |  |  |  | 0.1659 to 3.722 (20 runs) | schematic, output stage extracted | met |
 | Phase margin of the source current limiter's loop, OUT shorted to ground | `stability.pm_limit_source_deg` | deg | >= 45 | 81.50 | 89.81 | 89.81 |  | schematic, output stage extracted | met |
 | Phase margin of the sink current limiter's loop, OUT shorted to the supply | `stability.pm_limit_sink_deg` | deg | >= 45 | 55.88 | 60.89 | 60.89 |  | schematic, output stage extracted | met |
 | VLOGIC at which the static logic-supply flag switches, VDDA up | `por.vlogic_trip_v` | V | 1.0 to 1.71 | 1.272 | 1.309 | 1.355 |  | schematic | met |
 | Up shifter output rises, VLOGIC at the corner's value against VDDA 5.0 V (1 = flipped) | `shifters.up_flipped` at vdd=5.0 |  | >= 1 | 1.000 | 1.000 | 1.000 |  | schematic | met |
 | Up shifter output falls, VLOGIC at the corner's value against VDDA 5.0 V (1 = flipped) | `shifters.down_flipped` at vdd=5.0 |  | >= 1 | 1.000 | 1.000 | 1.000 |  | schematic | met |
 | Up shifter held safe (out low, outb high) with VLOGIC at 0 V (1 = safe) | `shifters.hold_safe` at vdd=5.0 |  | >= 1 | 1.000 | 1.000 | 1.000 |  | schematic | met |
-| Peak of OUT - VMID in the 20 us from the output stage's enable edge | `top.release_peak_mv` | mV | <= 20 | 6.062 | 7.677 | 9.539 |  | schematic, output stage extracted | met |
-| Peak of OUT - VMID in the 20 us from the output stage's enable edge, 20-run mismatch set | `top.release_peak_mv` | mV | <= 20 |  |  |  | 6.178 to 11.04 (20 runs) | schematic, output stage extracted | met |
-| Charge into the electrode in the 20 us from the output stage's enable edge, magnitude | `top.release_charge_nc` | nC | <= 1 | 0.005028 | 0.005028 | 0.03673 |  | schematic, output stage extracted | met |
-| Charge into the electrode in the 20 us from the output stage's enable edge, magnitude, 20-run mismatch set | `top.release_charge_nc` | nC | <= 1 |  |  |  | 0.007772 to 0.05705 (20 runs) | schematic, output stage extracted | met |
-| Peak of OUT - VMID from power-up to the output stage's enable edge | `top.pre_release_peak_mv` | mV | <= 20 | 2.055 | 2.894 | 5.618 |  | schematic, output stage extracted | met |
-| Peak of OUT - VMID from power-up to the output stage's enable edge, 20-run mismatch set | `top.pre_release_peak_mv` | mV | <= 20 |  |  |  | 2.638 to 3.176 (20 runs) | schematic, output stage extracted | met |
+| Peak of OUT - VMID in the 20 us from the output stage's enable edge | `top.release_peak_mv` | mV | <= 20 | 6.063 | 7.680 | 9.574 |  | schematic, output stage extracted | met |
+| Peak of OUT - VMID in the 20 us from the output stage's enable edge, 20-run mismatch set | `top.release_peak_mv` | mV | <= 20 |  |  |  | 6.187 to 11.23 (20 runs) | schematic, output stage extracted | met |
+| Charge into the electrode in the 20 us from the output stage's enable edge, magnitude | `top.release_charge_nc` | nC | <= 1 | 0.005282 | 0.005282 | 0.03663 |  | schematic, output stage extracted | met |
+| Charge into the electrode in the 20 us from the output stage's enable edge, magnitude, 20-run mismatch set | `top.release_charge_nc` | nC | <= 1 |  |  |  | 0.007632 to 0.05689 (20 runs) | schematic, output stage extracted | met |
+| Peak of OUT - VMID from power-up to the output stage's enable edge | `top.pre_release_peak_mv` | mV | <= 20 | 2.057 | 2.889 | 5.631 |  | schematic, output stage extracted | met |
+| Peak of OUT - VMID from power-up to the output stage's enable edge, 20-run mismatch set | `top.pre_release_peak_mv` | mV | <= 20 |  |  |  | 2.573 to 3.168 (20 runs) | schematic, output stage extracted | met |
 | Phase margin of the preamp's tail-replica loop | `stability.pm_tail_replica_deg` | deg | >= 45 | 83.92 | 84.69 | 85.26 |  | schematic, output stage extracted | met |
 | Trim DAC: worst current error of a bit or reference bank shown as one device of N units, against N separate units | `trim_dac_units.unit_error_pct` | % | <= 0.1 | 8.418e-11 | 8.418e-11 | 2.143e-09 |  | schematic, output stage extracted | met |
 | Internal nodes of the shifters, hold gate, POR, watchdog, comparator and compliance detector farther than 0.3 V from the level of their held, idle or reset state | `held_states.nodes_off_level` |  | <= 0 | 0.000 | 0.000 | 0.000 |  | schematic | met |
@@ -205,14 +205,14 @@ Other checks of this run:
 | faults | anodic_count_from_pw | pass | caught by spec:stim_bench: 36 (at most 0) at typical |
 | faults | por_sense_short | pass | caught by spec:por_release: 1.23436 V (at least 2.4, at most 2.9) at fast_hot; 3 values from 1.2344 to 1.4522, 3 outside |
 | faults | stim_bit5_short | pass | caught by spec:stim_dnl: 1.00069 LSB (at most 0.5) at fast_hot; 3 values from 0.99909 to 1.0007, 3 outside |
-| faults | trim_copy_parallel | pass | caught by spec:offset_after_cal: 15.5775 mV (at most 10) at slow_cold; 3 values from 9.2111 to 15.578, 2 outside |
-| faults | stim_mirror_short | pass | caught by spec:stim_charge_mismatch: 25.6273 % (at most 1) at fast_hot code=1 pw=1; 27 values from 24.695 to 25.627, 27 outside |
+| faults | trim_copy_parallel | pass | caught by spec:offset_after_cal: 15.5649 mV (at most 10) at slow_cold; 3 values from 9.2534 to 15.565, 2 outside |
+| faults | stim_mirror_short | pass | caught by spec:stim_charge_mismatch: 25.6269 % (at most 1) at fast_hot code=1 pw=1; 27 values from 24.696 to 25.627, 27 outside |
 
 Checks that had nothing to judge in this run: logic, liberty, arcs, reference, rebuilt, goals.
 
 ## Output stage results
 
-Rows for the drawn output stage alone. The figures are those of `build/signoff/output_stage/report.json`, written by `signoff run signoff/output_stage.toml` (signoff 1.6c, configuration output_stage, verdict PASS, inputs digest 804d2aa88a9a). The report records no date. Min and Max are over the corners and Typical is the typical corner, while the mismatch set is kept apart. The source says which netlist made the figure. Every row is measured.
+Rows for the drawn output stage alone. The figures are those of `build/signoff/output_stage/report.json`, written by `signoff run signoff/output_stage.toml` (signoff 1.6c, configuration output_stage, verdict PASS, inputs digest afe726eeda0e). The report records no date. Min and Max are over the corners and Typical is the typical corner, while the mismatch set is kept apart. The source says which netlist made the figure. Every row is measured.
 
 | Row | Figure | Unit | Limit | Min | Typical | Max | Mismatch set | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|

@@ -72,8 +72,10 @@ git clone REPOSITORY ci && cd ci && HOME=$(mktemp -d) bash .ci/run
 | 1 | c9ab1a2 | 30 min 7 s | for its first 11 minutes, the first cut's stim run at PW 255 of the side-by-side measurement above |
 | 2 | 5fda4e0 | 26 min 22 s | single-thread block-bench runs of the next issue, one at a time, and logic simulations in Icarus |
 | 3 | 54cbe8c (the code-1 and repairs change) | 22 min 6 s | for its first 17 minutes, the two-pair run at typical on one thread (Two pairs) |
+| 4 | b4c9eb8 (the same, with the DAC's keep current) | 20 min 31 s | nothing |
 
-In attempt 3 the spec check took 1102 s and the faults 197 s, with 77 rows and six planted faults.
+In attempts 3 and 4 the spec check took 1102 and 1001 s and the faults 197 and 202 s, with 77 rows
+and six planted faults.
 In attempt 1 the sign-off run of signoff/errand_stim.toml took 1642 s of its spec check, 135 s of
 faults and the rest in the build, the unit tests, the lock and the output stage's configuration.
 Sign-off runs the locked rows' benches first, so the long whole-circuit runs started 245 to 320 s in,
