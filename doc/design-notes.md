@@ -411,8 +411,10 @@ stages, and the charge that the stage takes from OUT in each phase is the same w
 what moved is the DAC's own charge (cathodic 501.8 to 501.5 pC, anodic 504.2 to 505.0 pC). With
 the stage given a bias of its own, the first cut's stage read 0.552% and the new one 0.711%, so
 part of the first cut's margin came from the OUT steps coupling into nb and pb through the live
-tails. The rest is not traced yet, and the cases stay under the two charge-mismatch rows in
-signoff/pending; code 1 at fast_hot went the other way, 3.49% to 2.05%, with the smaller leak.
+tails. The rest was not traced then, and the cases stayed under the two charge-mismatch rows in
+signoff/pending; code 1 at fast_hot went the other way, 3.49% to 2.05%, with the smaller leak. The
+block bench's reading of the charge turned out to be the larger part (Charge balance at code 1, and
+the mode's repairs).
 
 **The untrimmed offset's reported sigma moved from 23.9 to 37.1 mV** (untrimmed over the 20-run set
 at typical, in the sign-off run of this change). The collapsed preamp tails changed the order of the
