@@ -413,8 +413,8 @@ the stage given a bias of its own, the first cut's stage read 0.552% and the new
 part of the first cut's margin came from the OUT steps coupling into nb and pb through the live
 tails. The rest was not traced then, and the cases stayed under the two charge-mismatch rows in
 signoff/pending; code 1 at fast_hot went the other way, 3.49% to 2.05%, with the smaller leak. The
-block bench's reading of the charge turned out to be the larger part (Charge balance at code 1, and
-the mode's repairs).
+later tracing points to the block bench's reading of the charge (Charge balance at code 1, and the
+mode's repairs); that shift itself was not run again with the new reading.
 
 **The untrimmed offset's reported sigma moved from 23.9 to 37.1 mV** (untrimmed over the 20-run set
 at typical, in the sign-off run of this change). The collapsed preamp tails changed the order of the
