@@ -156,22 +156,27 @@ let t_cathodic_end = t_sink_fall + extension
 let t_anodic_end = t_source_fall + extension
 * A window's charge is read from the electrode's own state: what passed the access resistance is
 * the double layer's change of charge plus what leaked through Rct meanwhile. The double layer moves
-* slowly, so its few time points give both terms exactly; the access current itself has 100 ns
-* edges, and its trapezoid over the bench's time points misread a PW-1 phase by up to 2 pC at code
-* 63 (against a run at a 10 ns step).
+* slowly, so its time points carry both terms well; the access current itself has 100 ns edges, and
+* its trapezoid over the bench's time points misread a PW-1 phase by up to 2 pC at code 63 (against
+* a run at a 10 ns step).
 let double_layer = v(interface) - v(vmid)
-let dl_c_start = 0
-let dl_c_end = 0
-let dl_c_area = 0
-let dl_a_start = 0
-let dl_a_end = 0
-let dl_a_area = 0
+let unread = 1e9
+let dl_c_start = unread
+let dl_c_end = unread
+let dl_c_area = unread
+let dl_a_start = unread
+let dl_a_end = unread
+let dl_a_area = unread
 meas tran dl_c_start find double_layer at=$&t_sink_rise
 meas tran dl_c_end find double_layer at=$&t_cathodic_end
 meas tran dl_c_area integ double_layer from=$&t_sink_rise to=$&t_cathodic_end
 meas tran dl_a_start find double_layer at=$&t_source_rise
 meas tran dl_a_end find double_layer at=$&t_anodic_end
 meas tran dl_a_area integ double_layer from=$&t_source_rise to=$&t_anodic_end
+if (dl_c_start eq unread) or (dl_c_end eq unread) or (dl_c_area eq unread) or (dl_a_start eq unread) or (dl_a_end eq unread) or (dl_a_area eq unread)
+  echo error: the double layer was not read at a window's ends
+  quit 1
+end
 let charge_cathodic = c_double * (dl_c_end - dl_c_start) + dl_c_area / r_charge
 let charge_anodic = c_double * (dl_a_end - dl_a_start) + dl_a_area / r_charge
 let charge_cathodic_pc = -1e12 * charge_cathodic
@@ -188,7 +193,12 @@ let mismatch_pct = 100 * abs(mismatch_pc) / charge_cathodic_pc
 * -I (Tc + Ta) to Qc - Qa over the two windows; the rest of the mismatch is the pair's own (the
 * mirror's ratio and the fixed charge of the edges).
 let leak_to = t_bits_us * 1e-6 - 100e-9
+let leak_current = unread
 meas tran leak_current avg i(velectrode_sense) from=100e-9 to=$&leak_to
+if leak_current eq unread
+  echo error: the leak before the controls move was not read
+  quit 1
+end
 let leak_na = 1e9 * leak_current
 let windows = (t_cathodic_end - t_sink_rise) + (t_anodic_end - t_source_rise)
 let leak_charge_pc = -1e12 * leak_current * windows
