@@ -147,7 +147,7 @@ Over the mismatch set the offset at code 32 has a sigma of 37.15 mV over 20 runs
 
 ## Whole-circuit results
 
-Rows for the whole circuit and its blocks. The current mode's rows are under Current mode. The figures are those of `build/signoff/errand_stim/report.json`, written by `signoff run signoff/errand_stim.toml` (signoff 1.6c, configuration errand_stim, verdict PASS, inputs digest 6d1c21df150e). The report records no date. Min and Max are over the corners and Typical is the typical corner, while the mismatch set is kept apart. The source says which netlist made the figure. A figure taken at set conditions, or at some corners only, says so. Every row is measured.
+Rows for the whole circuit and its blocks. The current mode's rows are under Current mode. The figures are those of `build/signoff/errand_stim/report.json`, written by `signoff run signoff/errand_stim.toml` (signoff 1.6c, configuration errand_stim, verdict PASS, inputs digest c7e04219ee00). The report records no date. Min and Max are over the corners and Typical is the typical corner, while the mismatch set is kept apart. The source says which netlist made the figure. A figure taken at set conditions, or at some corners only, says so. Every row is measured.
 
 | Row | Figure | Unit | Limit | Min | Typical | Max | Mismatch set | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -212,7 +212,7 @@ Checks that had nothing to judge in this run: logic, liberty, arcs, reference, r
 
 ## Output stage results
 
-Rows for the drawn output stage alone. The figures are those of `build/signoff/output_stage/report.json`, written by `signoff run signoff/output_stage.toml` (signoff 1.6c, configuration output_stage, verdict PASS, inputs digest afe726eeda0e). The report records no date. Min and Max are over the corners and Typical is the typical corner, while the mismatch set is kept apart. The source says which netlist made the figure. Every row is measured.
+Rows for the drawn output stage alone. The figures are those of `build/signoff/output_stage/report.json`, written by `signoff run signoff/output_stage.toml` (signoff 1.6c, configuration output_stage, verdict PASS, inputs digest 8b7871e063b7). The report records no date. Min and Max are over the corners and Typical is the typical corner, while the mismatch set is kept apart. The source says which netlist made the figure. Every row is measured.
 
 | Row | Figure | Unit | Limit | Min | Typical | Max | Mismatch set | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|

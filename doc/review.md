@@ -3,7 +3,7 @@
 Each serious or moderate finding of the Design review (both rounds of the plan and the review of
 the first cut, the current mode's round, the power-down and cost round and the review of the
 mode's first cut) with the test or run that covers it in the project and its result now. Figures
-are from the clean-clone CI run of the code-1 and repairs change (`.ci/run` on b4c9eb8, 2026-12-25,
+are from the clean-clone CI run of the code-1 and repairs change (`.ci/run` on 767473a, 2026-12-25,
 the same run as the README's table), on transistors with the output stage extracted, unless another
 run is named.
 
@@ -29,7 +29,7 @@ run is named.
 ## Current mode
 
 The mode's own round of review (M1 to M5) with its tests. The figures are from the clean-clone CI
-run of this change (`.ci/run` on b4c9eb8, 2026-12-25): the whole-circuit benches stim and stim_clock_stop
+run of this change (`.ci/run` on 767473a, 2026-12-25): the whole-circuit benches stim and stim_clock_stop
 on transistors with the output stage extracted, with the pair starting 330 us after the release,
 and the block benches stim_dac, stim_dnl, stim_compliance and watchdog on their schematics, with
 the output stage extracted where the bench holds it.
@@ -49,7 +49,7 @@ the combined logic, and `sar_flow` routes the combined logic with 0 violations, 
 and 498.9 ns and hold slack 0.88 and 0.23 ns at the slow and fast Liberty corners. The model's
 code error is 0 at each corner in the same run.
 
-Every planted fault was caught in the clean-clone CI run of this change (`.ci/run` on b4c9eb8, 2026-12-25),
+Every planted fault was caught in the clean-clone CI run of this change (`.ci/run` on 767473a, 2026-12-25),
 each on the copy that `signoff run` patches:
 
 | Fault | Slip | Caught by | Result |

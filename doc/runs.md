@@ -73,9 +73,10 @@ git clone REPOSITORY ci && cd ci && HOME=$(mktemp -d) bash .ci/run
 | 2 | 5fda4e0 | 26 min 22 s | single-thread block-bench runs of the next issue, one at a time, and logic simulations in Icarus |
 | 3 | 54cbe8c (the code-1 and repairs change) | 22 min 6 s | for its first 17 minutes, the two-pair run at typical on one thread (Two pairs) |
 | 4 | b4c9eb8 (the same, with the DAC's keep current) | 20 min 31 s | nothing |
+| 5 | 767473a (the same, with two more error checks in the DAC bench) | 20 min 30 s | nothing |
 
-In attempts 3 and 4 the spec check took 1102 and 1001 s and the faults 197 and 202 s, with 77 rows
-and six planted faults.
+In attempts 3, 4 and 5 the spec check took 1102, 1001 and 997 s and the faults 197, 202 and 205 s,
+with 77 rows and six planted faults.
 In attempt 1 the sign-off run of signoff/errand_stim.toml took 1642 s of its spec check, 135 s of
 faults and the rest in the build, the unit tests, the lock and the output stage's configuration.
 Sign-off runs the locked rows' benches first, so the long whole-circuit runs started 245 to 320 s in,
