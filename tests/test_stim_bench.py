@@ -34,11 +34,15 @@ def run_bench(cases):
 
 class KnownAnswers(unittest.TestCase):
 
-    def test_pair_passes(self):
-        result = run_bench({"short_pair": PAIR + "expect_cathodic 3\n"})
+    def passes(self, name, text, summary):
+        """Runs one case that must pass, and checks its summary line."""
+        result = run_bench({name: text})
         self.assertEqual(result.returncode, 0, result.stdout)
-        self.assertRegex(result.stdout, r"(?m)^case short_pair: 1 pairs, cathodic 3, anodic 3, clip 0, ")
+        self.assertRegex(result.stdout, rf"(?m)^case {name}: {summary}, ")
         self.assertRegex(result.stdout, r"(?m)^failures = 0$")
+
+    def test_pair_passes(self):
+        self.passes("short_pair", PAIR + "expect_cathodic 3\n", "1 pairs, cathodic 3, anodic 3, clip 0")
 
     # The bench runs 3 cathodic cycles, so only the expectation fails, once
     def test_wrong_expectation_counts_once(self):
@@ -54,22 +58,17 @@ class KnownAnswers(unittest.TestCase):
         self.assertRegex(result.stdout, r"(?m)^fail late_trip event_not_reached: clip at anodic cycle 9 never came$")
         self.assertRegex(result.stdout, r"(?m)^failures = 1$")
 
-
     # STIM and a trip may come a fraction of a cycle after the quarter cycle; the synchronisers take
     # them on the same edges, so the answer holds
     def test_delays_keep_the_answer(self):
-        result = run_bench({"delayed": PAIR.replace("stim done 5", "stim done 5 749")
-                            + "clip cathodic 1 700\nexpect_cathodic 3\nexpect_clip 1\n"})
-        self.assertEqual(result.returncode, 0, result.stdout)
-        self.assertRegex(result.stdout, r"(?m)^case delayed: 1 pairs, cathodic 3, anodic 3, clip 1, ")
-        self.assertRegex(result.stdout, r"(?m)^failures = 0$")
+        self.passes("delayed", PAIR.replace("stim done 5", "stim done 5 749")
+                    + "clip cathodic 1 700\nexpect_cathodic 3\nexpect_clip 1\n",
+                    "1 pairs, cathodic 3, anodic 3, clip 1")
 
     # The detector may trip outside a phase, as a pulse of one cycle that raises no CLIP
     def test_trip_outside_phase(self):
-        result = run_bench({"lead_trip": PAIR + "clip lead 1\nexpect_cathodic 3\nexpect_clip 0\n"})
-        self.assertEqual(result.returncode, 0, result.stdout)
-        self.assertRegex(result.stdout, r"(?m)^case lead_trip: 1 pairs, cathodic 3, anodic 3, clip 0, ")
-        self.assertRegex(result.stdout, r"(?m)^failures = 0$")
+        self.passes("lead_trip", PAIR + "clip lead 1\nexpect_cathodic 3\nexpect_clip 0\n",
+                    "1 pairs, cathodic 3, anodic 3, clip 0")
 
 
 class RefusedCases(unittest.TestCase):

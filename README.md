@@ -161,9 +161,9 @@ the stage alone, extracted), which ended SIGNOFF PASS in the same CI run:
 
 The disabled stage's leak lands on the electrode during every current pulse. It is 20.5 nA at
 fast_hot with OUT 0.5 V below VDDA, the row's worse side. With OUT near VMID, as in a code-1 pair,
-the stage and the DAC's own off devices leak 14.4 nA at fast_hot (stim_dac's `leak_na`), which the
-DAC bench's two windows of PW + 1 us each count as 0.058 pC at PW 1, against the 80 fC of 1% at
-code 1.
+the stage and the DAC's own off devices leak 14.4 nA at fast_hot (stim_dac's `leak_na` in the same
+CI run, schematic with the output stage extracted), which the DAC bench's two windows of PW + 1 us
+each count as 0.058 pC at PW 1, against the 80 fC of 1% at code 1.
 
 The search settles at the code just below the untrimmed zero crossing, so the remaining offset is
 one-sided (0 to -1 code, 0 to -3.75 mV at OUT). At typical the untrimmed bench puts the zero crossing

@@ -452,7 +452,8 @@ With that, code 63 at PW 1 reads 0.25% at typical, and the earlier note's untrac
 shift with the stage's tails (Cost of the whole circuit and power-down states) fits a change of
 the edges' time points rather than of the charge.
 
-**The windows counted the disabled stage's leak for 2 us past each phase** (stim_dac, fast_hot).
+**The windows counted the disabled stage's leak for 2 us past each phase** (stim_dac, fast_hot,
+schematic with the output stage extracted).
 With 14.4 nA into OUT from the disabled stage and the DAC's own off devices at fast_hot (an
 operating point before any control moves; 12.3 nA of it the stage's), 2 us windows added
 0.086 pC to Qc - Qa at PW 1, 1.1% of 8 pC. The lead hands its charge to the electrode with a time
@@ -461,7 +462,8 @@ leak (`leak_na`), its share of the mismatch (`leak_charge_pc`) and the rest (`pa
 at fast_hot code 1 at PW 1 reads 0.72%, of which the pair's own is -0.0001 pC.
 
 **Smaller OUT cascodes and stiffer cascode gates were tried for the PW-1 edge charge and left out**
-(stim_dac at code 1 and 63, PW 1, three corners, before the bench's charge reading was mended).
+(stim_dac at code 1 and 63, PW 1, three corners, schematic with the output stage extracted, before
+the bench's charge reading was mended).
 Cascodes of L 1 and 8 um a unit took code 63 from 0.73% to 0.49% at typical but raised code 1 at
 fast_hot to 0.93% with more leak; L 0.5 missed the sink trip row at slow_cold (2.1%). A
 five-times larger hold capacitor on the OUT cascodes' gate line and gate switches scaled with the
@@ -505,7 +507,8 @@ back onto the ramp, tried for a sharper edge, gave the whole circuit's single 40
 trip a second solution with the ramp already at VSS, so VM was released with the enable; the ramp
 has no feedback.
 
-**stim_clock_stop's reading after the trip** (stim_clock_stop at the three corners). The window of
+**stim_clock_stop's reading after the trip** (stim_clock_stop at the three corners, schematic with
+the output stage extracted). The window of
 `dac_after` ended at `stop_us` read as seconds and the figure was never printed; it now runs to the
 run's last point and is printed. The array's whole current (both cascodes of every bit, the
 reference's and the mirror's two) falls under 1% of the phase current 2.5 to 3.7 us after the last
@@ -516,7 +519,7 @@ current's fall is timed on its own. OUT still sits where the phase put it at the
 enabled stage first brings OUT back to VMID (0.4 to 0.6 us after the trip): 10.2, 13.3 and 10.5 mV.
 
 **The last cathodic cycle's reading caught the switching edge** (stim at PW 80 and 255, typical and
-slow_cold, review V4). The electrode current collapses 3 to 4 ns before sink's 50% crossing, and a
+slow_cold, schematic with the output stage extracted, review V4). The electrode current collapses 3 to 4 ns before sink's 50% crossing, and a
 1 us window ending at that crossing read a 0.17% drop from the edge alone. The window ends 20 ns
 before sink's fall; ending it 10 ns or 20 ns before gave the same figure within 0.0002% at every
 corner. The clipped pair's last cycle reads 0.35% and 0.40% below the phase's middle at typical and

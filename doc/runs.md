@@ -227,7 +227,8 @@ together.
 
 `make pairs` runs the stim bench with `pairs=2`: two pairs at code 63 and PW 255, the second fired
 about 1.5 us after BUSY falls, at typical and fast_hot. It prints each pair's mismatch and the
-double layer at each BUSY's fall against its value before the first pair. The bench's host now
+double layer at each BUSY's fall against its value before the first pair, on transistors with the
+output stage extracted. The bench's host now
 raises the second STIM from BUSY's own fall; before, it fired at a time reckoned from an unclipped
 PW 255, which missed BUSY's fall wherever the first pair clipped, so the typical case never
 finished (Design notes, Charge balance at code 1, and the mode's repairs).
