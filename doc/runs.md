@@ -218,6 +218,21 @@ reset until the VLOGIC flag trips, as Design review, Second round, case S2 asks.
 same code and an offset within 0.2 uV of it. The row cannot be met when VLOGIC arrives this late,
 so the figure says that the specification's 100 us holds only from the later of the two supplies.
 
+#### The two misses run again
+
+Both missed runs were run again on the circuit of the code-1 and repairs change (767473a plus
+review edits that touch no netlist), on 2026-12-26, on transistors with the output stage extracted:
+
+```
+signoff sim runs/ramps.toml top --corner fast_hot --at tramp=1m --samples 0 --out build/pend_ramp -j 1
+signoff sim runs/ramps.toml top --corner slow_cold --at vdd=5.0 --at tlogic=200u --samples 0 --out build/pend_vlogic -j 1
+```
+
+The first released the logic's reset at 2.12 V and ended at code 32, 6.66 mV, against code 30 in
+the 20 us ramp at fast_hot of the clean-clone CI run of 767473a: still missed. The second gave DONE
+257.5 us after VDDA reached 3.0 V, at code 32 and 2.12 mV: still missed. Both stay in
+`signoff/pending`. The other ramp runs were not repeated on this circuit.
+
 #### Not run
 
 The ramps were not run over the mismatch set, at typical, or with a 1 ms ramp and a late VLOGIC
