@@ -74,6 +74,7 @@ git clone REPOSITORY ci && cd ci && HOME=$(mktemp -d) bash .ci/run
 | 3 | 54cbe8c (the code-1 and repairs change) | 22 min 6 s | for its first 17 minutes, the two-pair run at typical on one thread (Two pairs) |
 | 4 | b4c9eb8 (the same, with the DAC's keep current) | 20 min 31 s | nothing |
 | 5 | 767473a (the same, with two more error checks in the DAC bench) | 20 min 30 s | nothing |
+| 6 | b030469 (the same, after the review read: unit test helper, notes, open items) | 21 min 58 s | nothing; the same figures as attempt 5 |
 
 In attempts 3, 4 and 5 the spec check took 1102, 1001 and 997 s and the faults 197, 202 and 205 s,
 with 77 rows and six planted faults.
