@@ -15,7 +15,8 @@ common-source output device is wrapped by its own five-transistor OTA (the NMOS-
 PMOS device, the PMOS-input OTA the NMOS device), and each OTA's gain is limited to about 5 by a
 resistor to its own mirror's diode, so the output devices idle as ratioed mirrors of the OTA loads
 and their quiescent current stays bounded despite the two OTAs' mutual offset. A sense device beside
-each output device limits the output current to about 5 mA.
+each output device limits the output current to about 5 mA at typical; the source current into a
+short is least at 5.0 V and 85 C.
 
 ```
           VMID ──── Rg ── S_g (always on) ──┐
@@ -165,9 +166,10 @@ the stage and the DAC's own off devices leak 14.4 nA at fast_hot (stim_dac's `le
 CI run, schematic with the output stage extracted), which the DAC bench's two windows of PW + 1 us
 each count as 0.058 pC at PW 1, against the 80 fC of 1% at code 1.
 
-The search settles at the code just below the untrimmed zero crossing, so the remaining offset is
-one-sided (0 to -1 code, 0 to -3.75 mV at OUT). At typical the untrimmed bench puts the zero crossing
-at code 31.06 and the whole circuit ends at code 31.
+With the supply settled before the search, the search settles at the code just below the untrimmed
+zero crossing, so the remaining offset is one-sided (0 to -1 code, 0 to -3.75 mV at OUT); while the
+supply still rises during the search, the code can land one step above. At typical the untrimmed
+bench puts the zero crossing at code 31.06 and the whole circuit ends at code 31.
 
 ![Power-up, calibration, release and a 20 mV input step at typical, output stage extracted](doc/calibration_typical.png)
 
@@ -290,7 +292,9 @@ tails are in saturation. It waits 16 cycles, then decides one trim bit every fiv
 The bit is set with VM clamped, VM then integrates the residual offset for four cycles, and the
 comparator fires in the last of them; the bit is cleared if VM ended above VMID. After the sixth bit
 the output stage is enabled with VM still clamped, and on the next cycle VM is released, the input
-is handed from S_short to S_in and DONE rises, 48 cycles after the logic's reset ends.
+is handed from S_short to S_in and DONE rises, 48 cycles after the logic's reset ends. The code is
+found once, at power-up, and held, so the offset figures hold at the temperature of calibration; a
+later change of temperature is not trimmed out, and a power cycle calibrates again.
 
 ## Current mode
 
