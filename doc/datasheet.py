@@ -305,8 +305,9 @@ def write(circuit, stage, circuit_folder, stage_folder):
         "and a rail-to-rail output stage. Ten equal res_high_po units set the non-inverting gain of 1 + Rf/Rg = 10. "
         "Each large output device is wrapped by its own five-transistor OTA, whose gain a resistor to its mirror's "
         "diode limits to about 5, so the quiescent current stays bounded despite the two OTAs' mutual offset. A "
-        "sense device beside each output device limits the output current to about 5 mA at typical; the source "
-        "current into a short is least at 5.0 V and 85 C.",
+        "sense device beside each output device limits the output current to about 5 mA at typical. The source "
+        "current into a short is least at 5.0 V and 85 C: 3.64 mA at ss in the crossing runs of 2026-12-25 "
+        "(Recorded runs, Crossings, output stage extracted), against the row's 3 to 8 mA.",
         "",
         "Calibration uses a 6-bit binary-weighted current DAC in the preamplifier's loads, a StrongARM comparator "
         "that compares VM with VMID, and the successive-approximation search. The search and the stim sequencer "
@@ -472,7 +473,10 @@ def write(circuit, stage, circuit_folder, stage_folder):
         f"Over the mismatch set the offset at code 32 has a {sigma_text}. With the supply settled before the search, "
         f"the search settles at the code just below the zero crossing, so the offset left after calibration is "
         f"one-sided, between zero and minus one step; while the supply still rises during the search, the code can "
-        f"land one step above. The code is found once, at power-up, and held, so the offset figures hold at the "
+        f"land above it. In the recorded 1 ms ramps with IBIAS rising with VDDA, outside the host's stated "
+        f"power-up condition, it landed one code above at slow_cold and two above at fast_hot; with IBIAS at "
+        f"10 uA from VDDA 2.0 V each 1 ms ramp ended at its 20 us ramp's code (Recorded runs, Ramps, output "
+        f"stage extracted). The code is found once, at power-up, and held, so the offset figures hold at the "
         f"temperature of calibration; a later change of temperature is not trimmed out, and a power cycle "
         f"calibrates again.",
         "",

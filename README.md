@@ -15,8 +15,9 @@ common-source output device is wrapped by its own five-transistor OTA (the NMOS-
 PMOS device, the PMOS-input OTA the NMOS device), and each OTA's gain is limited to about 5 by a
 resistor to its own mirror's diode, so the output devices idle as ratioed mirrors of the OTA loads
 and their quiescent current stays bounded despite the two OTAs' mutual offset. A sense device beside
-each output device limits the output current to about 5 mA at typical; the source current into a
-short is least at 5.0 V and 85 C.
+each output device limits the output current to about 5 mA at typical. The source current into a
+short is least at 5.0 V and 85 C: 3.64 mA at ss in the crossing runs of 2026-12-25 (Recorded runs,
+Crossings, output stage extracted), against the row's 3 to 8 mA.
 
 ```
           VMID ──── Rg ── S_g (always on) ──┐
@@ -168,7 +169,10 @@ each count as 0.058 pC at PW 1, against the 80 fC of 1% at code 1.
 
 With the supply settled before the search, the search settles at the code just below the untrimmed
 zero crossing, so the remaining offset is one-sided (0 to -1 code, 0 to -3.75 mV at OUT); while the
-supply still rises during the search, the code can land one step above. At typical the untrimmed
+supply still rises during the search, the code can land above it. In the recorded 1 ms ramps with
+IBIAS rising with VDDA, outside the host's stated power-up condition, it landed one code above at
+slow_cold and two above at fast_hot; with IBIAS at 10 uA from VDDA 2.0 V each 1 ms ramp ended at
+its 20 us ramp's code (Recorded runs, Ramps, output stage extracted). At typical the untrimmed
 bench puts the zero crossing at code 31.06 and the whole circuit ends at code 31.
 
 ![Power-up, calibration, release and a 20 mV input step at typical, output stage extracted](doc/calibration_typical.png)
